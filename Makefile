@@ -1,0 +1,52 @@
+# abtrack build and check
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# Wide netgen reports for LVS
+export NETGEN_COLUMNS := 80
+
+HD_CELLS := inv_1 tap_1 dcvs_xor2_1 dcvs_ao21_1
+HD_NAMES := $(addprefix abtrack_hd__,$(HD_CELLS))
+
+VIEWS := build/views/abtrack_hd
+HD_LEF := $(HD_NAMES:%=$(VIEWS)/lef/%.lef)
+HD_CDL := $(HD_NAMES:%=$(VIEWS)/cdl/%.cdl)
+
+.PHONY: all views install test signoff check clean
+
+# Build the views and install them in lib/
+all: install
+
+views: $(HD_LEF) $(HD_CDL)
+
+$(VIEWS)/lef/%.lef: cells/%.mag scripts/write_lef.sh
+	@mkdir -p $(@D)
+	scripts/write_lef.sh $< $@
+
+$(VIEWS)/cdl/%.cdl: cells/%.sch scripts/write_cdl.sh
+	@mkdir -p $(@D)
+	scripts/write_cdl.sh $< $@
+
+install: views
+	@mkdir -p lib/abtrack_hd/lef lib/abtrack_hd/cdl
+	cp $(HD_LEF) lib/abtrack_hd/lef/
+	cp $(HD_CDL) lib/abtrack_hd/cdl/
+
+test:
+	tclsh tests/all.tcl
+
+# Sign off against the committed views, which rebuilt holds equal to build/views
+signoff: views
+	signoff run signoff/hd.toml
+
+check: views
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+Design review table
+===================
+
+This table follows each finding of the plan's design review, and each case of its second review, to the change that answers it and to the test or run that covers it. You find the findings themselves, with their failing cases in full, in the plan's design review under the headings R1 to R12. The second review's cases are numbered S1 to S3 here.
+
+A row whose test belongs to a later step of the plan names that step, and signoff/pending holds a row for it. The column "covered by" names only what ``make check`` runs today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A tap cell with the ports VGND, VNB, VPB and VPWR, two pairs of them shorted, ends Magic's ``extresist all`` in a segmentation fault.
+     - high
+     - abtrack_hd__tap_1 has the ports VGND and VPWR only, and ties the nwell and substrate inside. A crash of Magic stays a failure of the extraction audit.
+     - The lvs check of ``signoff run signoff/hd.toml`` matches the two ports of abtrack_hd__tap_1. The audit that would catch a crash is step 7 (pending row abtrack:study:extraction_audit).
+   * - R2
+     - A routed block with no filler step leaves gaps of one to three sites that break the nwell and thick-oxide spacing rules.
+     - high
+     - The block flow places fill_1 and fill_2 in every gap and checks the placement before routing.
+     - Step 3 and step 11 (pending rows abtrack:study:routed_block_hd and abtrack:cell:abtrack_hd__fill_1).
+   * - R3
+     - Magic grows hvntm and the implants around each device, so abutted target cells leave gaps under the spacing rules.
+     - high
+     - The target template draws its bands across the full cell width. The source cells already do the same for nsdm, psdm, hvtp and npc, with Magic's MASKHINTS properties, because Magic otherwise grows each band around the cell's own devices and leaves slivers against a kit neighbour.
+     - For abtrack_hd, the abutment check of ``signoff run signoff/hd.toml``, which places every cell beside itself, the other cells and three kit cells in every flip. The target template is steps 5 and 6 (pending row abtrack:library:abtrack_hv).
+   * - R4
+     - Magic writes the time of the run into a saved .mag and xschem starts a netlist with an absolute path, so a committed view never equals one rebuilt in CI.
+     - high
+     - The LEF and CDL writers give identical bytes for the same source, and signoff/hd.toml holds every committed LEF and CDL to the rebuilt one. The drawn .mag files carry a fixed timestamp.
+     - tests/views.test builds the LEF and CDL of abtrack_hd__inv_1 twice, in two folders a second apart, and compares the bytes. The rebuilt check of ``signoff run signoff/hd.toml``. The retargeter's .mag writer is step 5 (pending row abtrack:retargeter:writers).
+   * - R5
+     - A resolve bench that prints only a 0 or 1 count gives the same value in all 30 samples, which signoff refuses, and passes a cell that fails 2% of the time in 55% of runs.
+     - high
+     - The resolve bench prints the settling time beside the count, and the locked settle rows bind it at the mean plus three sigma.
+     - Step 8 (pending rows hd:spec:resolve_* and hd:spec:settle_*).
+   * - R6
+     - The mismatch study read a report that ``signoff sim`` does not write, and its goal of 300 out of 300 bounds the failure rate only at 1%.
+     - medium
+     - ``make mc`` reads spec/values.csv from its own folder and judges the settling time at the mean plus 4.3 sigma.
+     - Step 8 (pending row abtrack:study:make_mc).
+   * - R7
+     - Per-arc decks and per-cell benches come to about 120 minutes of ngspice on two cores.
+     - high
+     - One deck per cell and corner, one flip and one resolve deck per library, and a ``taskset -c 0,1`` timing by every issue that adds a stage.
+     - The README gives the wall time of ``make check`` on 8 cores and under ``taskset -c 0,1``. Characterisation and benches are steps 2 and 8.
+   * - R8
+     - Magic's ``tech drc`` queries return 0 or the wrong rule for several contact pairs, and hvi is no Magic layer.
+     - high
+     - The compactor measures each rule it needs by stepping the gap in a scratch cell until Magic's DRC count is zero, and caches the table.
+     - Step 5 (pending row abtrack:retargeter:compactor).
+   * - R9
+     - The 0.84 um series nfets of a tree do not fit the 2.72 um row's nfet band, so the source draws them as two fingers, and a one-to-one match with the schematic fails.
+     - medium
+     - The reader merges parallel fingers of the same type, L, gate and terminal nets before the match. The source cells draw every 0.84 um tree nfet as two fingers of 0.42 um with a strapped inner node, so the reader has real folded devices to merge.
+     - The lvs check of ``signoff run signoff/hd.toml`` matches the folded devices of abtrack_hd__dcvs_xor2_1 and abtrack_hd__dcvs_ao21_1 with their schematics. The reader is step 4 (pending row abtrack:retargeter:reader).
+   * - R10
+     - Mirror folding of a strip whose devices have unequal finger counts puts B1 of dcvs_ao21_1 in twice.
+     - high
+     - Each device has its own finger count, and the placer lays out all fingers of a strip as one Euler path.
+     - Step 5 (pending row abtrack:retargeter:placer).
+   * - R11
+     - Both libraries' dcvs_xor2_1 share one audit folder, and the drain-area fault's command rewrites the netlist before it is parsed.
+     - medium
+     - Full cell names and build/rcx/LIB/CELL/ folders, and a parse-only audit target.
+     - Step 7 (pending rows abtrack:study:extraction_audit and abtrack:fault:rcx_drain_area_zeroed).
+   * - R12
+     - Inside Magic, ``version`` is empty and ``package present Tclmagic`` gives 8.3, so a version check cannot decide.
+     - low
+     - The check reads ``magic --version`` through ``info nameofexecutable`` and compares it with ``package vcompare``.
+     - Step 4 (pending row abtrack:retargeter:version_check).
+   * - S1
+     - Resolve applies each legal vector once, in counting order. In dcvs_ao21_1 the vector 110, the only one where the A1-A2 stack alone pulls nx low, follows 101, where X is already 1, so the stack never has to overturn the keeper and a sample in which it cannot still passes.
+     - high
+     - The resolve bench applies every ordered pair of different legal vectors (56 for three input pairs) and takes both the correct flag and the slowest settling over all of them.
+     - Not built yet. The resolve bench is step 8 (pending row abtrack:study:resolve_bench).
+   * - S2
+     - The flip rows cover the supply and temperature extremes at sf and fs without mismatch, while resolve and ``make mc`` sample mismatch only at nominal supply and 25 C. A tree that beats the keeper by a few percent at one extreme passes every row and still sticks in a share of cells.
+     - high
+     - ``make mc`` also samples sf and fs at the four supply and temperature extremes of the flip rows and fails on any unresolved sample.
+     - Not built yet. The study is step 8 (pending row abtrack:study:make_mc).
+   * - S3
+     - A DCVS cell raises one output before it drops the other, so both rails of its output pair are high for a while and the next cell's trees both conduct against its keepers. Input pairs that cross ideally at half the supply leave this crowbar energy out of Liberty and of the comparison with sky130_fd_sc_hd.
+     - medium
+     - Internal energy and the compare bench drive each input pair from an extracted DCVS cell of the same library and subtract the driver's own supply energy.
+     - Not built yet. Characterisation is step 2 and the comparison step 10 (pending rows abtrack:study:crowbar_energy and abtrack:study:compare).

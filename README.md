@@ -1,0 +1,73 @@
+# abtrack
+
+abtrack is a standard-cell library tool for the SkyWater SKY130 process (sky130A). It moves differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and writes every view that a block flow needs. The retargeter is a set of Tcl files that runs inside Magic 8.3.
+
+The project ships two cell libraries and the tool between them.
+
+| library | row height | site | devices | supply | made by |
+|---|---|---|---|---|---|
+| abtrack_hd | 2.72 um | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt, L = 0.15 um | 1.80 V | drawn in Magic, abuts sky130_fd_sc_hd |
+| abtrack_hv | 4.07 um | abtrack_hv_site, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L >= 0.5 um | 3.30 V | written by the retargeter (not built yet) |
+
+## Cells
+
+Today the source library abtrack_hd holds its four central cells. signoff/pending lists every cell, view and study of the plan that is not built yet.
+
+| cell | function | ports, in order | width |
+|---|---|---|---|
+| abtrack_hd__inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites |
+| abtrack_hd__tap_1 | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 1 site |
+| abtrack_hd__dcvs_xor2_1 | X = A ^ B, X_N = !X | A A_N B B_N VGND VNB VPB VPWR X X_N | XOR_SITES sites |
+| abtrack_hd__dcvs_ao21_1 | X = (A1 & A2) \| B1, X_N = !X | A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR X X_N | AO21_SITES sites |
+
+A DCVS cell takes both rails of every input and gives both rails of its output. Legal inputs have exactly one rail of each pair high. Each DCVS cell has a cross-coupled pair of 0.42 um pfet_01v8_hvt keepers, an nfet tree that pulls the inner node nx low when X is 1, a complement tree that pulls nxn low when X is 0, and an output inverter on each inner node. The series nfets of a tree are 0.84 um wide, twice the 0.42 um of a single tree device. The nfet band of the row holds 0.65 um at most, so each of them is drawn as two fingers of 0.42 um whose inner node is strapped in li1.
+
+The rows are tapless. VPB and VNB are pins of every cell but tap_1, which ties the wells to the rails. Place a tap_1 within 15 um of every cell.
+
+## Row template
+
+The cells follow the sky130_fd_sc_hd row. templates/hd.tcl records the template as a Tcl dict, and abtrack/template.tcl loads it for the retargeter.
+
+| item | value |
+|---|---|
+| rails | met1, 0.48 um, centred on the bottom (VGND) and top (VPWR) edges, over li1 rails |
+| pins | li1 |
+| nwell | y 1.305 um to 2.91 um, 0.19 um past each side |
+| implant bands | nsdm, psdm, hvtp and npc across the full cell width, drawn as Magic MASKHINTS properties |
+| nfet and pfet bands | y 0.235 um to 0.885 um and 1.485 um to 2.485 um |
+
+Magic grows the implants around each cell's own devices when it writes GDS. A band that stops short of the cell edge leaves a sliver under the implant spacing rules against a kit neighbour, whose bands run the full width, so every cell draws the full bands.
+
+## Building
+
+You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xschem, ngspice, KLayout, Tcl 8.6 with tcltest, GNU make, the sky130A kit under $PDK_ROOT, and `signoff`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the LEF and CDL views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
+| `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests and `signoff run signoff/hd.toml`, and prints signoff/pending |
+
+Run `make` after you change a cell or a schematic, and commit the views it writes to lib/. `make check` holds each committed view equal to the one it has just built.
+
+| view | path | made by |
+|---|---|---|
+| layout | cells/abtrack_hd__NAME.mag | drawn in Magic |
+| schematic | cells/abtrack_hd__NAME.sch | drawn in xschem |
+| LEF | lib/abtrack_hd/lef/abtrack_hd__NAME.lef | scripts/write_lef.sh, from Magic |
+| CDL | lib/abtrack_hd/cdl/abtrack_hd__NAME.cdl | scripts/write_cdl.sh, from the xschem netlist |
+
+## Sign-off
+
+The project needs the `signoff` command. It judges the libraries, and only a run whose last line is SIGNOFF PASS is signed off. signoff/hd.toml configures abtrack_hd and includes the locked limits in signoff/hd.limits.toml, which is a copy of the specification and is never edited. signoff/pending lists, one row each with its reason, every check that does not pass yet and every cell, study and planted fault of the plan that is not built yet. While it holds a row, a run ends SIGNOFF OPEN at best, and there is no release.
+
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, original and rebuilt for the four central cells, and ends SIGNOFF OPEN. Logic, liberty and arcs wait for characterisation, routed for the routed block, and the spec rows for the flip and resolve benches.
+
+## Run times
+
+TIMES
+
+The unit tests print a last line of the form `tests: N passed, N failed, N skipped`.
+
+## Continuous integration
+
+.ci/run installs the Debian packages the project uses, checks that the machine's tools are present, and runs `make check`. It passes with an empty HOME. xschem and Magic each run in a private folder with a home of their own, because xschem may exit with no netlist where $HOME/.xschem is missing and Magic 8.3 crashes where HOME is unset.
