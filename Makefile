@@ -1,7 +1,9 @@
 # abtrack build and check
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; point it at the folder that holds sky130A)
+endif
 export PDK_ROOT
 
 # Wide netgen reports for LVS

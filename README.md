@@ -17,10 +17,20 @@ Today the source library abtrack_hd holds its four central cells. signoff/pendin
 |---|---|---|---|
 | abtrack_hd__inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites |
 | abtrack_hd__tap_1 | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 1 site |
-| abtrack_hd__dcvs_xor2_1 | X = A ^ B, X_N = !X | A A_N B B_N VGND VNB VPB VPWR X X_N | XOR_SITES sites |
-| abtrack_hd__dcvs_ao21_1 | X = (A1 & A2) \| B1, X_N = !X | A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR X X_N | AO21_SITES sites |
+| abtrack_hd__dcvs_xor2_1 | X = A ^ B, X_N = !X | A A_N B B_N VGND VNB VPB VPWR X X_N | 18 sites |
+| abtrack_hd__dcvs_ao21_1 | X = (A1 & A2) \| B1, X_N = !X | A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR X X_N | 15 sites |
 
 A DCVS cell takes both rails of every input and gives both rails of its output. Legal inputs have exactly one rail of each pair high. Each DCVS cell has a cross-coupled pair of 0.42 um pfet_01v8_hvt keepers, an nfet tree that pulls the inner node nx low when X is 1, a complement tree that pulls nxn low when X is 0, and an output inverter on each inner node. The series nfets of a tree are 0.84 um wide, twice the 0.42 um of a single tree device. The nfet band of the row holds 0.65 um at most, so each of them is drawn as two fingers of 0.42 um whose inner node is strapped in li1.
+
+| device | type | W | L |
+|---|---|---|---|
+| inv_1 pull-down and pull-up | nfet_01v8, pfet_01v8_hvt | 0.55 um, 0.84 um | 0.15 um |
+| DCVS keepers | pfet_01v8_hvt | 0.42 um | 0.15 um |
+| DCVS tree nfet alone in its path (B1 of dcvs_ao21_1) | nfet_01v8 | 0.42 um | 0.15 um |
+| DCVS tree nfets in series | nfet_01v8 | 0.84 um, two fingers | 0.15 um |
+| DCVS output inverters | nfet_01v8, pfet_01v8_hvt | 0.42 um, 0.84 um | 0.15 um |
+
+The keepers are no wider than a single tree nfet, and they use the high-threshold pfet, so that every tree path can overturn its keeper on its own. The flip bench measures that margin at sf and fs over the supply and temperature range of the specification. It is step 8 of the plan, and its rows stand in signoff/pending until then.
 
 The rows are tapless. VPB and VNB are pins of every cell but tap_1, which ties the wells to the rails. Place a tap_1 within 15 um of every cell.
 
@@ -64,7 +74,15 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, origina
 
 ## Run times
 
-TIMES
+These times come from one clean clone of commit a77b8a0, run with `time make check` and an empty HOME on the 8-core machine of the chip kind.
+
+| run | wall time | CPU time, user and system |
+|---|---|---|
+| `make check`, 8 cores | 31 s | 50 s |
+| `taskset -c 0,1 make check`, 2 cores | 36 s | 48 s |
+| `signoff run signoff/hd.toml` alone, 8 cores | 14 s | 36 s |
+
+The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`.
 
 The unit tests print a last line of the form `tests: N passed, N failed, N skipped`.
 
