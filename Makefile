@@ -12,11 +12,17 @@ export NETGEN_COLUMNS := 80
 HD_CELLS := inv_1 tap_1 dcvs_xor2_1 dcvs_ao21_1
 HD_NAMES := $(addprefix abtrack_hd__,$(HD_CELLS))
 
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT_HD_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+# Cells that signoff's original check leaves out, for having no device
+HD_NO_DEVICE := abtrack_hd__tap_1
+
 VIEWS := build/views/abtrack_hd
 HD_LEF := $(HD_NAMES:%=$(VIEWS)/lef/%.lef)
 HD_CDL := $(HD_NAMES:%=$(VIEWS)/cdl/%.cdl)
 
-.PHONY: all views install test signoff check clean
+.PHONY: all views install test original signoff check clean
 
 # Build the views and install them in lib/
 all: install
@@ -39,6 +45,14 @@ install: views
 test:
 	tclsh tests/all.tcl
 
+# Compare the cells with no device with every kit cell
+original:
+	@status=0; \
+	for cell in $(HD_NO_DEVICE); do \
+		$(PYTHON) scripts/check_original.py cells/$$cell.mag $$cell $(KIT_HD_GDS) || status=1; \
+	done; \
+	exit $$status
+
 # Sign off against the committed views, which rebuilt holds equal to build/views
 signoff: views
 	signoff run signoff/hd.toml
@@ -46,6 +60,7 @@ signoff: views
 check: views
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory original || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

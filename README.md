@@ -50,12 +50,12 @@ Magic grows the implants around each cell's own devices when it writes GDS. A ba
 
 ## Building
 
-You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xschem, ngspice, KLayout, Tcl 8.6 with tcltest, GNU make, the sky130A kit under $PDK_ROOT, and `signoff`.
+You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xschem, ngspice, KLayout, Tcl 8.6 with tcltest, Python 3 with the klayout module, GNU make, the sky130A kit under $PDK_ROOT, and `signoff`.
 
 | command | what it does |
 |---|---|
 | `make` | builds the LEF and CDL views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
-| `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests and `signoff run signoff/hd.toml`, and prints signoff/pending |
+| `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests, the originality check of the cells with no device and `signoff run signoff/hd.toml`, and prints signoff/pending |
 
 Run `make` after you change a cell or a schematic, and commit the views it writes to lib/. `make check` holds each committed view equal to the one it has just built.
 
@@ -69,6 +69,8 @@ Run `make` after you change a cell or a schematic, and commit the views it write
 ## Sign-off
 
 The project needs the `signoff` command. It judges the libraries, and only a run whose last line is SIGNOFF PASS is signed off. signoff/hd.toml configures abtrack_hd and includes the locked limits in signoff/hd.limits.toml, which is a copy of the specification and is never edited. signoff/pending lists, one row each with its reason, every check that does not pass yet and every cell, study and planted fault of the plan that is not built yet. While it holds a row, a run ends SIGNOFF OPEN at best, and there is no release.
+
+signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 1 on a copy and 2 when it cannot run. signoff/pending keeps a row for this gap in signoff.
 
 Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, original and rebuilt for the four central cells, and ends SIGNOFF OPEN. Logic, liberty and arcs wait for characterisation, routed for the routed block, and the spec rows for the flip and resolve benches.
 
