@@ -76,13 +76,13 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, origina
 
 ## Run times
 
-These times come from one clean clone of commit a77b8a0, run with `time make check` and an empty HOME on the 8-core machine of the chip kind.
+These times come from one clean clone of commit 7665918, run with `time make check` and an empty HOME on the 8-core machine of the chip kind.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
-| `make check`, 8 cores | 31 s | 50 s |
-| `taskset -c 0,1 make check`, 2 cores | 36 s | 48 s |
-| `signoff run signoff/hd.toml` alone, 8 cores | 14 s | 36 s |
+| `make check`, 8 cores | 35 s | 52 s |
+| `taskset -c 0,1 make check`, 2 cores | 41 s | 52 s |
+| `signoff run signoff/hd.toml` alone, 8 cores | 10 s | 24 s |
 
 The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`.
 
