@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the plan's design review, and each case of its second review, to the change that answers it and to the test or run that covers it. You find the findings themselves, with their failing cases in full, in the plan's design review under the headings R1 to R12. The second review's cases are numbered S1 to S3 here.
+This table follows each finding of the plan's design review, and each case of its second review, to the change that answers it and to the test or run that covers it. You find the findings themselves, with their failing cases in full, in the plan's design review under the headings R1 to R19. The second review's cases are numbered S1 to S3 here. Rows C1 and on come from the review of the abtrack_hd central cells, which tried the project as a new user would and mutated its own checks in a scratch copy.
 
 A row whose test belongs to a later step of the plan names that step, and signoff/pending holds a row for it. The column "covered by" names only what ``make check`` runs today.
 
@@ -89,3 +89,43 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - medium
      - Internal energy and the compare bench drive each input pair from an extracted DCVS cell of the same library and subtract the driver's own supply energy.
      - Not built yet. Characterisation is step 2 and the comparison step 10 (pending rows abtrack:study:crowbar_energy and abtrack:study:compare).
+   * - R13
+     - Most ordered changes of a DCVS cell leave its outputs where they were, so a swing taken as the output's own movement reads 0% on a good cell, and a plain rail separation reads about 100% on a stuck one.
+     - high
+     - The flip bench prints the separation of the output pair signed against the expected pair, 100 (V(expected high) - V(expected low)) / vdd at the end of each step, and the row takes the least over all changes.
+     - Not built yet. The flip bench is step 8 (pending row abtrack:study:flip_bench).
+   * - R14
+     - A sample that never settles leaves its measure empty, signoff voids the run, and ``make mc`` loses the very failure it looks for. One ``signoff sim`` call with several conditions gives the wrong set, and two calls into one folder delete each other's values.
+     - high
+     - Every bench prints finite figures in every run, ``make mc`` makes one call per condition into its own folder, and it counts a void run as an unresolved sample with its seed.
+     - Not built yet. The benches and the study are step 8 (pending rows abtrack:study:resolve_bench and abtrack:study:make_mc).
+   * - R15
+     - The settling time is skewed toward the flip limit, so its mean plus 4.3 sigma overstates the margin.
+     - high
+     - ``make mc`` samples with the kit's mismatch_factor at 1.5, requires every sample to resolve and settle within the limit, and prints the normal extrapolation only beside that result.
+     - Not built yet. The study is step 8 (pending row abtrack:study:make_mc).
+   * - R16
+     - The budget of ``make mc`` left about 3 s of transient per run, while a 56-change deck took 14 s on average, and it left out the margin bench.
+     - medium
+     - ``make mc`` is budgeted at about 80 minutes per library on 8 cores, the margin bench runs its six keeper copies in one ngspice process, and the benches' CPU time is measured when they land.
+     - Not built yet. The benches are step 8 (pending rows abtrack:study:flip_bench and abtrack:study:make_mc).
+   * - R17
+     - Speed targets held only by stretch rows fail nothing, so a redrawn cell that misses its target, or an edit back to the slow sizing, passes CI.
+     - high
+     - The delay targets are binding project rows at tt, and the kit figures and energies stay stretch rows.
+     - Not built yet. The compare bench and the faster sizing are step 10 (pending row abtrack:study:compare).
+   * - R18
+     - A worst pick that takes the least arc, or a driver energy added instead of subtracted, passes a cross-check of one arc against Liberty.
+     - high
+     - Tests of the worst pick in both orders, the kit delays against the kit's Liberty, a rail capacitance and the ideal-rail energy against the project's Liberty, the driven energy against a run of the driven cell's own supply, and a garbled result file.
+     - Not built yet. The compare bench is step 10 (pending row abtrack:study:compare).
+   * - R19
+     - A standard-threshold keeper gains margin in abtrack_hd that the retargeted cell loses, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5.
+     - high
+     - Before the sizes are frozen, each candidate is mapped to g5v0d10v5 with the plan's drive ratios and its keeper margin is measured at fs and sf, 3.0 V, -40 and 125 C.
+     - Not built yet. The sizing belongs to step 10 (pending row abtrack:study:compare).
+   * - C1
+     - A test file that raises an error while tests/all.tcl sources it, for example when the originality tests' variant script crashes, drops out of the counts. The summary reads ``tests: 49 passed, 0 failed`` and ``.ci/run`` exits 0.
+     - high
+     - tests/all.tcl sources each test file itself, counts each file that does not load as one failure, names it on a line before the summary, and exits 1.
+     - tests/runner.test runs a copy of the runner on the cases in tests/cases/runner/. A file that raises on load gives ``tests: 2 passed, 1 failed, 0 skipped``, a line naming the file and exit status 1.

@@ -16,7 +16,12 @@ import subprocess
 import sys
 import tempfile
 
-import klayout.db as db
+# Exit 2 without the klayout module, where Python's own exit status would be 1
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"check_original: ERROR cannot import the klayout module: {error}", file=sys.stderr)
+    sys.exit(2)
 
 # Layers compared, as in the kit's GDS
 LAYERS = {

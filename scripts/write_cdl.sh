@@ -64,6 +64,15 @@ fi
 grep -q 'SKIP RECORD' "$work/xschem.log" && fail "xschem skipped unreadable records in $source_name"
 [ -s "$netlist" ] || fail "xschem wrote no netlist for $source_name"
 grep -q 'IS MISSING' "$netlist" && fail "the netlist of $source_name lacks a device"
+
+# Count one netlist line for each device instance
+# Leave out pins, labels and titles, which give no line. xschem drops an instance whose
+# symbol has no format attribute and says nothing, so only the count shows it.
+instances=$(grep -c '^C {' "$sch")
+connections=$(grep -c -E '^C \{devices/(ipin|opin|iopin|lab_pin|lab_wire|noconn|title)\.sym\}' "$sch")
+elements=$(grep -c '^[A-Za-z]' "$netlist")
+[ "$elements" -eq $((instances - connections)) ] ||
+    fail "the netlist of $source_name gives $elements device lines for $((instances - connections)) device instances"
 subckt=$(grep -c "^\.subckt $cell\( \|$\)" "$netlist")
 [ "$subckt" -eq 1 ] || fail "the netlist has $subckt .subckt lines for $cell, not one"
 ports=$(sed -n "s/^\.subckt $cell\( \|$\)//p" "$netlist")

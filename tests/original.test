@@ -36,9 +36,10 @@ proc original::check {layout cell args} {
     return [list $status [lindex [split $output \n] end]]
 }
 
-# Write the kit tap's variants
+# Write the variants of the kit tap and of a kit logic cell
 file mkdir $original::folder
-puts [exec $original::python $original::maker $original::kit sky130_fd_sc_hd__tapvpwrvgnd_1 $original::folder]
+puts [exec $original::python $original::maker $original::kit \
+    sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__a21o_1 $original::folder]
 
 test original-1.1 {abtrack_hd__tap_1 differs from every kit cell} -body {
     original::check [file join $original::root cells abtrack_hd__tap_1.mag] abtrack_hd__tap_1
@@ -58,6 +59,22 @@ test original-1.4 {diffusion one grid step wider differs} -body {
 
 test original-1.5 {met1 one grid step wider differs} -body {
     original::check [file join $original::folder met1_grown.gds] candidate
+} -match glob -result {0 {*PASS candidate differs*}}
+
+test original-1.6 {a mirrored and moved kit logic cell is a copy} -body {
+    original::check [file join $original::folder mirrored.gds] candidate
+} -match glob -result {1 {*FAIL candidate equals *sky130_fd_sc_hd__a21o_1*}}
+
+test original-1.7 {poly one grid step wider differs} -body {
+    original::check [file join $original::folder poly_grown.gds] candidate
+} -match glob -result {0 {*PASS candidate differs*}}
+
+test original-1.8 {65/20 diffusion one grid step wider differs} -body {
+    original::check [file join $original::folder diff_grown.gds] candidate
+} -match glob -result {0 {*PASS candidate differs*}}
+
+test original-1.9 {poly alone moved one grid step differs} -body {
+    original::check [file join $original::folder poly_moved.gds] candidate
 } -match glob -result {0 {*PASS candidate differs*}}
 
 test original-2.1 {a missing layout fails} -body {
@@ -83,6 +100,55 @@ test original-2.5 {a missing kit file fails} -body {
 test original-2.6 {a garbled kit file fails} -body {
     original::check [file join $original::folder copy.gds] candidate [file join $original::folder garbled.gds]
 } -match glob -result {2 {*ERROR cannot read*}}
+
+test original-2.7 {a kit file with another database unit fails} -body {
+    original::check [file join $original::folder mirrored.gds] candidate [file join $original::folder fine_kit.gds]
+} -match glob -result {2 {*ERROR *fine_kit.gds has a database unit of 0.0005, not 0.001}}
+
+# Hide the klayout module behind a package whose import fails
+proc original::hide_klayout {} {
+    variable folder
+    variable saved_path
+    set hidden [file join $folder hidden]
+    file mkdir [file join $hidden klayout]
+    set handle [open [file join $hidden klayout __init__.py] w]
+    puts $handle {raise ImportError("klayout is hidden by original.test")}
+    close $handle
+
+    # Put the package ahead of any path the caller set
+    set saved_path {}
+    set paths [list $hidden]
+    if {[info exists ::env(PYTHONPATH)]} {
+        set saved_path [list $::env(PYTHONPATH)]
+        lappend paths {*}[lsearch -all -inline -not [split $::env(PYTHONPATH) :] {}]
+    }
+    set ::env(PYTHONPATH) [join $paths :]
+}
+
+# Restore the caller's PYTHONPATH
+proc original::restore_klayout {} {
+    variable saved_path
+    if {[llength $saved_path]} {
+        set ::env(PYTHONPATH) [lindex $saved_path 0]
+    } else {
+        unset -nocomplain ::env(PYTHONPATH)
+    }
+}
+
+test original-2.8 {a missing klayout module fails} -setup {
+    original::hide_klayout
+} -body {
+    # Confirm that the package really hides the installed module
+    catch {exec $original::python -c {import klayout.db} 2>@1} probe
+    set line [lsearch -inline -glob [split $probe \n] {ImportError: klayout is hidden by original.test}]
+    if {$line eq ""} {
+        error "the scratch package does not hide klayout: $probe"
+    }
+    puts "    probe: $line"
+    original::check [file join $original::folder copy.gds] candidate
+} -cleanup {
+    original::restore_klayout
+} -match glob -result {2 {check_original: ERROR cannot import the klayout module: klayout is hidden by original.test}}
 
 file delete -force $original::folder
 cleanupTests

@@ -180,6 +180,86 @@ namespace eval ::templateTest {
         list [catch {load $path} message] $message [info exists ::templateTestRan]
     } -result [list 1 "[generated command_text]: key \"pin_layer\" is not a name: \"\[set ::templateTestRan 1\]\"" 0]
 
+    test template-4.11 {an empty name fails} -body {
+        load [variant library_empty {dict set template library {}}]
+    } -returnCodes error \
+        -result "[generated library_empty]: key \"library\" is not a name: \"\""
+
+    test template-4.12 {Inf fails} -body {
+        load [variant height_inf {dict set template height Inf}]
+    } -returnCodes error \
+        -result "[generated height_inf]: key \"height\" is not a number: \"Inf\""
+
+    test template-4.13 {a negative Inf inside a range fails} -body {
+        load [variant band_inf {dict set template bands nfet {-Inf 0.885}}]
+    } -returnCodes error \
+        -result "[generated band_inf]: key \"bands nfet\" is not a number: \"-Inf\""
+
+    # Every required key
+    # List the keys here, apart from the loader's own list, so that a key dropped from
+    # the loader fails its test here. Each kind gets a value that passes the other kinds
+    # where one exists: a name gets a decimal, a number gets a word, a range one number.
+    variable keys {
+        library              name
+        height               number
+        {site name}          name
+        {site width}         number
+        met1_pitch           number
+        {li1_pitch x}        number
+        {li1_pitch y}        number
+        {rails layer}        name
+        {rails width}        number
+        {rails li1_width}    number
+        {rails bottom}       name
+        {rails top}          name
+        pin_layer            name
+        {nwell y}            range
+        {nwell overhang}     number
+        implants             ranges
+        {devices nfet}       name
+        {devices pfet}       name
+        {devices length}     number
+        supply               number
+        {bands nfet}         range
+        {bands pfet}         range
+        {margins diffusion}  number
+        {margins poly}       number
+    }
+
+    set number 0
+    foreach {key kind} $keys {
+        set name missing_[join $key _]
+        test template-7.[incr number] "a template without \"$key\" fails" -body {
+            load [variant $name [list dict unset template {*}$key]]
+        } -returnCodes error -result "[generated $name]: missing key \"$key\""
+    }
+
+    set number 0
+    foreach {key kind} $keys {
+        set name wrong_[join $key _]
+        switch -- $kind {
+            name {
+                set value 1.5
+                set message "key \"$key\" is not a name: \"1.5\""
+            }
+            number {
+                set value Inf
+                set message "key \"$key\" is not a number: \"Inf\""
+            }
+            range {
+                set value 1.5
+                set message "key \"$key\" is not a pair of numbers: \"1.5\""
+            }
+            ranges {
+                set value {nsdm 1.5}
+                set message "key \"$key nsdm\" is not a pair of numbers: \"1.5\""
+            }
+        }
+        test template-8.[incr number] "a $kind of the wrong form in \"$key\" fails" -body {
+            load [variant $name [list dict set template {*}$key $value]]
+        } -returnCodes error -result "[generated $name]: $message"
+    }
+
     # Nested get
 
     test template-5.1 {get of a nested key that is not there fails} -body {

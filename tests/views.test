@@ -7,6 +7,7 @@ namespace eval ::views {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cdlWriter [file join $root scripts write_cdl.sh]
     variable lefWriter [file join $root scripts write_lef.sh]
+    variable cases [file join $root tests cases views]
     variable folders {}
     variable count 0
 
@@ -310,6 +311,57 @@ test views-2.7 {a failed build keeps an earlier view unchanged} -body {
 } -cleanup {
     views::clean
 } -result [list 1 "earlier\n" abtrack_hd__inv_1.cdl]
+
+test views-2.8 {a CDL refused after it is written keeps an earlier view unchanged} -body {
+    set folder [views::folder]
+    set source [file join $folder abtrack_hd__inv_1.sch]
+    set out [file join $folder abtrack_hd__inv_1.cdl]
+    set text [views::read_bytes [file join $::views::root cells abtrack_hd__inv_1.sch]]
+
+    # Include a model file by its absolute path, which names the schematic's folder
+    set include ".include [file join [file normalize $folder] models.spice]"
+    views::write_bytes $source [string map [list "\nS {}\n" "\nS {$include}\n"] $text]
+    views::write_bytes $out "earlier\n"
+
+    lassign [views::run $folder $::views::cdlWriter $source $out] status output
+    list [expr {$status != 0}] [string match "*names a folder of this machine*" $output] \
+        [views::read_bytes $out] [views::listing $folder]
+} -cleanup {
+    views::clean
+} -result [list 1 1 "earlier\n" {abtrack_hd__inv_1.cdl abtrack_hd__inv_1.sch}]
+
+test views-2.9 {CDL writer fails on a record that xschem skips} -body {
+    set folder [views::folder]
+    views::failure $folder $::views::cdlWriter [file join $::views::cases unknown_record.sch] \
+        unknown_record.cdl "skipped unreadable records"
+} -cleanup {
+    views::clean
+} -result failed
+
+test views-2.10 {CDL writer fails on a missing symbol that xschem embedded} -body {
+    set folder [views::folder]
+    views::failure $folder $::views::cdlWriter [file join $::views::cases embedded_missing_symbol.sch] \
+        embedded_missing_symbol.cdl "lacks a device"
+} -cleanup {
+    views::clean
+} -result failed
+
+test views-2.11 {LEF writer fails on a schematic given as the layout} -body {
+    set folder [views::folder]
+    set source [file join $folder abtrack_hd__inv_1.mag]
+    file copy [file join $::views::root cells abtrack_hd__inv_1.sch] $source
+    views::failure $folder $::views::lefWriter $source abtrack_hd__inv_1.lef "is not a Magic layout"
+} -cleanup {
+    views::clean
+} -result failed
+
+test views-2.12 {CDL writer fails on a device that xschem leaves out of the netlist} -body {
+    set folder [views::folder]
+    views::failure $folder $::views::cdlWriter [file join $::views::cases formatless_symbol.sch] \
+        formatless_symbol.cdl "gives 1 device lines for 2 device instances"
+} -cleanup {
+    views::clean
+} -result failed
 
 # Port order of each drawn schematic
 set number 0

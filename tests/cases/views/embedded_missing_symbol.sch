@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {embedded_missing_symbol} -200 -180 0 0 0.5 0.5 {}
+T {inv_1 saved by xschem while nokit/nfet_01v8.sym could not be found.} -200 -140 0 0 0.35 0.35 {}
+T {M1 carries the placeholder symbol that xschem embedded in its place.} -200 -110 0 0 0.35 0.35 {}
+N 120 80 200 80 {lab=VNB}
+N 120 -80 200 -80 {lab=VPB}
+N 40 -80 80 -80 {lab=A}
+N 40 -80 40 0 {lab=A}
+N 40 0 40 80 {lab=A}
+N 40 80 80 80 {lab=A}
+N -20 0 40 0 {lab=A}
+N 120 -50 120 0 {lab=Y}
+N 120 0 120 50 {lab=Y}
+N 120 0 220 0 {lab=Y}
+N 120 -140 120 -110 {lab=VPWR}
+N 120 110 120 140 {lab=VGND}
+C {devices/ipin.sym} -20 0 0 0 {name=p1 lab=A}
+C {devices/iopin.sym} -200 120 0 0 {name=p2 lab=VGND}
+C {devices/iopin.sym} -200 150 0 0 {name=p3 lab=VNB}
+C {devices/iopin.sym} -200 180 0 0 {name=p4 lab=VPB}
+C {devices/iopin.sym} -200 210 0 0 {name=p5 lab=VPWR}
+C {devices/opin.sym} 220 0 0 0 {name=p6 lab=Y}
+C {nokit/nfet_01v8.sym} 100 80 0 0 {name=M1
+W=0.55
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+embed=true}
+[
+v {xschem version=3.4.7 file_version=1.2}
+K {type=missing
+format="*  @name -  @symname  IS MISSING !!!!"
+template="name=x1"}
+G {}
+V {}
+S {}
+E {}
+L 8 -110 -25 -110 25 {}
+L 8 -110 -25 110 -25 {}
+L 8 110 -25 110 25 {}
+L 8 -110 25 110 25 {}
+T {@symname} -44.5 1.5 0 0 0.3 0.3 {}
+T {@name} 115 -37 0 0 0.2 0.2 {}
+T {---MISSING SYMBOL---} -89.5 -21 0 0 0.3 0.3 {}
+]
+C {devices/lab_pin.sym} 200 80 0 1 {name=l1 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -80 0 0 {name=M2
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 -80 0 1 {name=l2 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 120 -140 0 1 {name=l3 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 120 140 0 1 {name=l4 sig_type=std_logic lab=VGND}

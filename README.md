@@ -1,8 +1,10 @@
 # abtrack
 
-abtrack is a standard-cell library tool for the SkyWater SKY130 process (sky130A). It moves differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and writes every view that a block flow needs. The retargeter is a set of Tcl files that runs inside Magic 8.3.
+abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-The project ships two cell libraries and the tool between them.
+Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF and CDL views, and they pass signoff's drawn checks. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv, characterisation with Liberty and Verilog views, the routed blocks and the benches are planned, and signoff/pending has a row for each of them.
+
+The project is to ship two cell libraries and the tool between them.
 
 | library | row height | site | devices | supply | made by |
 |---|---|---|---|---|---|
@@ -12,6 +14,8 @@ The project ships two cell libraries and the tool between them.
 ## Cells
 
 Today the source library abtrack_hd holds its four central cells. signoff/pending lists every cell, view and study of the plan that is not built yet.
+
+Coordinate scripts drew the four layouts through Magic, and those scripts are not in the repository. The .mag files are the maintained sources, and you edit them in Magic or as text. A cell that a script draws from now on is committed with its script, in Magic Tcl under cells/draw/, and the table of views below names that script for the cell.
 
 | cell | function | ports, in order | width |
 |---|---|---|---|
@@ -61,18 +65,22 @@ Run `make` after you change a cell or a schematic, and commit the views it write
 
 | view | path | made by |
 |---|---|---|
-| layout | cells/abtrack_hd__NAME.mag | drawn in Magic |
+| layout | cells/abtrack_hd__NAME.mag | coordinate scripts run through Magic, not kept, for the four central cells |
 | schematic | cells/abtrack_hd__NAME.sch | drawn in xschem |
 | LEF | lib/abtrack_hd/lef/abtrack_hd__NAME.lef | scripts/write_lef.sh, from Magic |
 | CDL | lib/abtrack_hd/cdl/abtrack_hd__NAME.cdl | scripts/write_cdl.sh, from the xschem netlist |
+
+The CDL writer stops rather than write a short netlist. It fails when xschem skips a record it cannot read or marks a device as missing, and when the count of device lines in the netlist differs from the count of device instances in the schematic. The count catches a symbol with no format attribute, whose device xschem drops without a word.
+
+The unit tests print a last line of the form `tests: N passed, N failed, N skipped`. A test file that raises an error while it is sourced counts as one failure, and a line `tests: FILE did not load: MESSAGE` before the summary names it. The run then exits 1, and so does `make check`.
 
 ## Sign-off
 
 The project needs the `signoff` command. It judges the libraries, and only a run whose last line is SIGNOFF PASS is signed off. signoff/hd.toml configures abtrack_hd and includes the locked limits in signoff/hd.limits.toml, which is a copy of the specification and is never edited. signoff/pending lists, one row each with its reason, every check that does not pass yet and every cell, study and planted fault of the plan that is not built yet. While it holds a row, a run ends SIGNOFF OPEN at best, and there is no release.
 
-signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 1 on a copy and 2 when it cannot run. signoff/pending keeps a row for this gap in signoff.
+signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 0 when the cell differs, 1 on a copy and 2 when it cannot run, for example without the klayout module. signoff/pending keeps a row for this gap in signoff.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, original and rebuilt for the four central cells, and ends SIGNOFF OPEN. Logic, liberty and arcs wait for characterisation, routed for the routed block, and the spec rows for the flip and resolve benches.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef and rebuilt for the four central cells. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. The run ends SIGNOFF OPEN. Logic, liberty and arcs wait for characterisation, routed for the routed block, and the spec rows for the flip and resolve benches.
 
 ## Run times
 
@@ -85,8 +93,6 @@ These times come from one clean clone of commit 7665918, run with `time make che
 | `signoff run signoff/hd.toml` alone, 8 cores | 10 s | 24 s |
 
 The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`.
-
-The unit tests print a last line of the form `tests: N passed, N failed, N skipped`.
 
 ## Continuous integration
 
