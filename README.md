@@ -84,13 +84,13 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef and rebu
 
 ## Run times
 
-These times come from one clean clone of commit 7665918, run with `time make check` and an empty HOME on the 8-core machine of the chip kind.
+These times come from one clean clone of commit 1b5272a, run with `time` and an empty HOME on the 8-core machine of the chip kind. The clone ran `make check`, then `make check` again under `taskset -c 0,1` from a clean build folder, then `signoff run signoff/hd.toml` alone.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
-| `make check`, 8 cores | 35 s | 52 s |
-| `taskset -c 0,1 make check`, 2 cores | 41 s | 52 s |
-| `signoff run signoff/hd.toml` alone, 8 cores | 10 s | 24 s |
+| `make check`, 8 cores | 28 s | 38 s |
+| `taskset -c 0,1 make check`, 2 cores | 32 s | 38 s |
+| `signoff run signoff/hd.toml` alone, 8 cores | 8 s | 21 s |
 
 The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`.
 
