@@ -22,12 +22,18 @@ VIEWS := build/views/abtrack_hd
 HD_LEF := $(HD_NAMES:%=$(VIEWS)/lef/%.lef)
 HD_CDL := $(HD_NAMES:%=$(VIEWS)/cdl/%.cdl)
 
-.PHONY: all views install test original signoff check clean
+# Corners with Liberty, as char/abtrack_hd.tcl lists them
+HD_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+HD_LIB := $(HD_CORNERS:%=$(VIEWS)/lib/abtrack_hd__%.lib)
+HD_VERILOG := $(HD_NAMES:%=$(VIEWS)/verilog/%.v)
+CHARACTERISER := $(wildcard char/*.tcl)
+
+.PHONY: all views characterise install test original signoff check clean
 
 # Build the views and install them in lib/
 all: install
 
-views: $(HD_LEF) $(HD_CDL)
+views: $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG)
 
 $(VIEWS)/lef/%.lef: cells/%.mag scripts/write_lef.sh
 	@mkdir -p $(@D)
@@ -37,10 +43,20 @@ $(VIEWS)/cdl/%.cdl: cells/%.sch scripts/write_cdl.sh
 	@mkdir -p $(@D)
 	scripts/write_cdl.sh $< $@
 
+# Characterise the netlists that signoff extract writes from the layouts
+# and the committed CDL, and write the Liberty and Verilog views
+$(HD_LIB) $(HD_VERILOG) &: $(CHARACTERISER) $(HD_NAMES:%=cells/%.mag) $(HD_NAMES:%=lib/abtrack_hd/cdl/%.cdl) \
+		$(HD_NAMES:%=lib/abtrack_hd/lef/%.lef) signoff/hd.toml signoff/hd.limits.toml
+	tclsh char/characterise.tcl char/abtrack_hd.tcl build/char $(VIEWS)
+
+characterise: $(HD_LIB) $(HD_VERILOG)
+
 install: views
-	@mkdir -p lib/abtrack_hd/lef lib/abtrack_hd/cdl
+	@mkdir -p lib/abtrack_hd/lef lib/abtrack_hd/cdl lib/abtrack_hd/lib lib/abtrack_hd/verilog
 	cp $(HD_LEF) lib/abtrack_hd/lef/
 	cp $(HD_CDL) lib/abtrack_hd/cdl/
+	cp $(HD_LIB) lib/abtrack_hd/lib/
+	cp $(HD_VERILOG) lib/abtrack_hd/verilog/
 
 test:
 	tclsh tests/all.tcl

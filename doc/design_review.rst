@@ -32,8 +32,8 @@ A row whose test belongs to a later step of the plan names that step, and signof
    * - R4
      - Magic writes the time of the run into a saved .mag and xschem starts a netlist with an absolute path, so a committed view never equals one rebuilt in CI.
      - high
-     - The LEF and CDL writers give identical bytes for the same source, and signoff/hd.toml holds every committed LEF and CDL to the rebuilt one. The drawn .mag files carry a fixed timestamp.
-     - tests/views.test builds the LEF and CDL of abtrack_hd__inv_1 twice, in two folders a second apart, and compares the bytes. The rebuilt check of ``signoff run signoff/hd.toml``. The retargeter's .mag writer is step 5 (pending row abtrack:retargeter:writers).
+     - The LEF and CDL writers give identical bytes for the same source, and signoff/hd.toml holds every committed LEF, CDL, Liberty and Verilog view to the rebuilt one. The Liberty and Verilog writers put no time or path in their files. The drawn .mag files carry a fixed timestamp.
+     - tests/views.test builds the LEF and CDL of abtrack_hd__inv_1 twice, in two folders a second apart, and compares the bytes. The rebuilt check of ``signoff run signoff/hd.toml``, which compares the Liberty and Verilog that ``make check`` characterises afresh. The retargeter's .mag writer is step 5 (pending row abtrack:retargeter:writers).
    * - R5
      - A resolve bench that prints only a 0 or 1 count gives the same value in all 30 samples, which signoff refuses, and passes a cell that fails 2% of the time in 55% of runs.
      - high
@@ -48,7 +48,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - Per-arc decks and per-cell benches come to about 120 minutes of ngspice on two cores.
      - high
      - One deck per cell and corner, one flip and one resolve deck per library, and a ``taskset -c 0,1`` timing by every issue that adds a stage.
-     - The README gives the wall time of ``make check`` on 8 cores and under ``taskset -c 0,1``. Characterisation and benches are steps 2 and 8.
+     - char/characterise.tcl writes one deck for each cell and corner, which runs every transient and grid point with alterparam and reset, and runs the decks with one ngspice thread each in as many workers as there are cores. The README gives the wall time of the characterisation and of ``make check`` on 8 cores and under ``taskset -c 0,1``. The benches are step 8.
    * - R8
      - Magic's ``tech drc`` queries return 0 or the wrong rule for several contact pairs, and hvi is no Magic layer.
      - high

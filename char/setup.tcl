@@ -1,0 +1,364 @@
+# Characterisation setup reader
+
+namespace eval ::abtrack::setup {
+    namespace export load corners evaluate legal_states sweeps
+}
+
+# Read a setup file, which is comment lines and one dict literal, as data
+proc ::abtrack::setup::read_dict {path what} {
+    if {![file isfile $path]} {
+        error "$path: no such $what file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            append body $line \n
+        }
+    }
+    if {![string is list $body] || [llength $body] % 2 != 0} {
+        error "$path: not a dict of keys and values"
+    }
+    return $body
+}
+
+# Load the setup of a library and check every cell's description
+proc ::abtrack::setup::load {path root} {
+    set setup [read_dict $path "setup"]
+    foreach key {library config limits netlists lef corners verilog_corner slews loads
+            verilog_point capacitance_point cells} {
+        if {![dict exists $setup $key]} {
+            error "$path: no $key"
+        }
+    }
+
+    # Check the grid
+    foreach key {slews loads} {
+        set values [dict get $setup $key]
+        if {[llength $values] < 2} {
+            error "$path: $key needs two values or more"
+        }
+        set last 0
+        foreach value $values {
+            if {![string is double -strict $value] || !($value > $last) || $value == Inf} {
+                error "$path: $key must rise from above zero, and '$value' does not"
+            }
+            set last $value
+        }
+    }
+    foreach key {verilog_point capacitance_point} {
+        lassign [dict get $setup $key] slew load
+        if {[llength [dict get $setup $key]] != 2
+                || ![string is integer -strict $slew] || ![string is integer -strict $load]
+                || $slew < 1 || $slew > [llength [dict get $setup slews]]
+                || $load < 1 || $load > [llength [dict get $setup loads]]} {
+            error "$path: $key must be a slew and a load index, counted from 1"
+        }
+    }
+
+    # Read the corners from the limits file
+    set known [corners [file join $root [dict get $setup limits]]]
+    set chosen {}
+    foreach name [dict get $setup corners] {
+        if {![dict exists $known $name]} {
+            error "$path: corner $name is not in [dict get $setup limits]"
+        }
+        dict set chosen $name [dict get $known $name]
+    }
+    dict set setup corners $chosen
+    if {![dict exists $chosen [dict get $setup verilog_corner]]} {
+        error "$path: the Verilog corner [dict get $setup verilog_corner] is not characterised"
+    }
+
+    # Check each cell
+    dict for {cell description} [dict get $setup cells] {
+        dict set setup cells $cell [check_cell $path $cell $description]
+    }
+    return $setup
+}
+
+# Read the [[corner]] tables of a signoff limits file.
+# Only the corner tables are read. Each holds lines of key = value, where a
+# value is a quoted word or a number, and any other line there is an error.
+proc ::abtrack::setup::corners {path} {
+    if {![file isfile $path]} {
+        error "$path: no such limits file"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set result {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line [concat $lines [list {[end]}]] {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $text]} {
+            if {$inside} {
+                if {![dict exists $current name]} {
+                    error "$path: a corner before line $number has no name"
+                }
+                foreach key {process vdd temp} {
+                    if {![dict exists $current $key]} {
+                        error "$path: corner [dict get $current name] has no $key"
+                    }
+                }
+                dict set result [dict get $current name] $current
+            }
+            set inside [expr {$text eq {[[corner]]}}]
+            set current [dict create res nom cap nom]
+            continue
+        }
+        if {!$inside || $text eq ""} continue
+        if {[regexp {^(\w+)\s*=\s*"([\w.-]+)"$} $text -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $text -> key value]
+                && [string is double -strict $value]} {
+            dict set current $key $value
+        } else {
+            error "$path: line $number in a corner is not key = value: $line"
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "$path: no corner"
+    }
+    return $result
+}
+
+# Check one cell's description and add its groups, legal states and sweeps
+proc ::abtrack::setup::check_cell {path cell description} {
+    foreach key {supplies inputs pairs functions arcs} {
+        if {![dict exists $description $key]} {
+            error "$path: $cell has no $key"
+        }
+    }
+    set inputs [dict get $description inputs]
+    set pairs [dict get $description pairs]
+    if {[llength $pairs] % 2 != 0} {
+        error "$path: $cell has an odd pairs list"
+    }
+
+    # Group the inputs, a pair or a lone input each
+    set groups {}
+    set paired {}
+    foreach {true complement} $pairs {
+        foreach rail [list $true $complement] {
+            if {$rail ni $inputs} {
+                error "$path: $cell pairs $rail, which is not an input"
+            }
+            if {$rail in $paired} {
+                error "$path: $cell pairs $rail twice"
+            }
+            lappend paired $rail
+        }
+        lappend groups [list $true $complement]
+    }
+    foreach input $inputs {
+        if {$input ni $paired} {
+            lappend groups [list $input]
+        }
+    }
+    dict set description groups $groups
+    dict set description states [legal_states $groups]
+
+    # Check the functions over every legal state
+    set outputs [dict keys [dict get $description functions]]
+    dict set description outputs $outputs
+    foreach state [dict get $description states] {
+        foreach output $outputs {
+            evaluate [dict get $description functions $output] $state "$cell $output"
+        }
+    }
+
+    # Check each arc's names and when
+    set index 0
+    foreach arc [dict get $description arcs] {
+        if {[llength $arc] != 3} {
+            error "$path: $cell arc '$arc' is not {output rail when}"
+        }
+        lassign $arc output rail when
+        if {$output ni $outputs} {
+            error "$path: $cell arc $index names output $output, which has no function"
+        }
+        if {$rail ni $inputs} {
+            error "$path: $cell arc $index names input $rail, which is not an input"
+        }
+        foreach state [dict get $description states] {
+            if {$when ne ""} {
+                evaluate $when $state "$cell arc $output from $rail, when"
+            }
+        }
+        incr index
+    }
+
+    lassign [sweeps $cell $description] sweeps senses
+    dict set description sweeps $sweeps
+    dict set description senses $senses
+    return $description
+}
+
+# Return every legal input state as a dict of rail values
+proc ::abtrack::setup::legal_states {groups} {
+    set states [list {}]
+    foreach group $groups {
+        set next {}
+        foreach state $states {
+            foreach value {0 1} {
+                set extended $state
+                dict set extended [lindex $group 0] $value
+                if {[llength $group] == 2} {
+                    dict set extended [lindex $group 1] [expr {!$value}]
+                }
+                lappend next $extended
+            }
+        }
+        set states $next
+    }
+    return $states
+}
+
+# Evaluate a Liberty function of rails in a state, to 0 or 1.
+# Only ! & | and parentheses are accepted, so that the precedence of ^,
+# which Liberty and Tcl rank differently, never comes into question.
+proc ::abtrack::setup::evaluate {function state what} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|()]|\S} $function]
+    if {[llength $tokens] == 0} {
+        error "$what: an empty function"
+    }
+    set text {}
+    foreach token $tokens {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $state $token]} {
+                error "$what: '$token' is no input"
+            }
+            append text [dict get $state $token]
+        } elseif {$token in {! & | ( )}} {
+            append text " $token "
+        } else {
+            error "$what: '$token' is not one of ! & | ( ) or a name"
+        }
+    }
+    if {[catch {expr $text} value]} {
+        error "$what: cannot read '$function'"
+    }
+    return [expr {$value ? 1 : 0}]
+}
+
+# Derive the transients of a cell: one for each input group and each legal
+# state of the other groups in which an output changes. Each output that
+# changes is given to the one arc whose rail is in the group and whose when
+# holds, and the arc's sense follows from the direction of that rail.
+proc ::abtrack::setup::sweeps {cell description} {
+    set groups [dict get $description groups]
+    set arcs [dict get $description arcs]
+    set result {}
+    set used {}
+    set senses {}
+    foreach group $groups {
+        set true [lindex $group 0]
+        foreach state [dict get $description states] {
+            if {[dict get $state $true] != 0} continue
+
+            # Raise the group
+            set raised $state
+            dict set raised $true 1
+            if {[llength $group] == 2} {
+                dict set raised [lindex $group 1] 0
+            }
+
+            set outputs {}
+            foreach output [dict get $description outputs] {
+                set function [dict get $description functions $output]
+                set before [evaluate $function $state "$cell $output"]
+                set after [evaluate $function $raised "$cell $output"]
+                if {$before == $after} continue
+
+                # Find the arc that this change belongs to
+                set found {}
+                set index 0
+                foreach arc $arcs {
+                    lassign $arc name rail when
+                    if {$name eq $output && $rail in $group
+                            && ($when eq "" || [evaluate $when $state "$cell when"])} {
+                        lappend found $index
+                    }
+                    incr index
+                }
+                if {[llength $found] != 1} {
+                    error "$cell: [llength $found] arcs to $output fit a change of $true from [side $state $group]"
+                }
+                set index [lindex $found 0]
+                set rail [lindex $arcs $index 1]
+                set railRises [expr {$rail eq $true}]
+                set outputRises [expr {$after > $before}]
+                set sense [expr {$railRises == $outputRises ? "positive_unate" : "negative_unate"}]
+                if {[dict exists $senses $index] && [dict get $senses $index] ne $sense} {
+                    error "$cell: the arc to $output from $rail is both positive and negative"
+                }
+                dict set senses $index $sense
+                dict set used $index 1
+                lappend outputs [list $output $index $outputRises]
+            }
+            if {[llength $outputs] > 0} {
+                lappend result [dict create group $group state $state outputs $outputs]
+            }
+        }
+    }
+
+    # Check that every arc is exercised and that its when allows no
+    # state in which the output holds still
+    set index 0
+    foreach arc $arcs {
+        if {![dict exists $used $index]} {
+            error "$cell: no legal change exercises the arc to [lindex $arc 0] from [lindex $arc 1]"
+        }
+        incr index
+    }
+    set index 0
+    foreach arc $arcs {
+        lassign $arc output rail when
+        foreach candidate $groups {
+            if {$rail in $candidate} {
+                set group $candidate
+            }
+        }
+        foreach state [dict get $description states] {
+            if {[dict get $state [lindex $group 0]] != 0} continue
+            if {$when ne "" && ![evaluate $when $state "$cell when"]} continue
+            set hit 0
+            foreach sweep $result {
+                if {[dict get $sweep group] eq $group && [dict get $sweep state] eq $state} {
+                    foreach entry [dict get $sweep outputs] {
+                        if {[lindex $entry 1] == $index} {
+                            set hit 1
+                        }
+                    }
+                }
+            }
+            if {!$hit} {
+                error "$cell: the when of the arc to $output from $rail allows [side $state $group], where the arc does not switch"
+            }
+        }
+        incr index
+    }
+
+    return [list $result $senses]
+}
+
+# Describe a state without one group, for messages
+proc ::abtrack::setup::side {state group} {
+    set words {}
+    dict for {rail value} $state {
+        if {$rail ni $group} {
+            lappend words $rail=$value
+        }
+    }
+    if {[llength $words] == 0} {
+        return "no side input"
+    }
+    return [join $words " "]
+}

@@ -2,7 +2,7 @@
 
 abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF and CDL views, and they pass signoff's drawn checks. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv, characterisation with Liberty and Verilog views, the routed blocks and the benches are planned, and signoff/pending has a row for each of them.
+Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks and its logic, liberty and arcs checks. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv, the routed blocks and the benches are planned, and signoff/pending has a row for each of them.
 
 The project is to ship two cell libraries and the tool between them.
 
@@ -58,7 +58,8 @@ You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xs
 
 | command | what it does |
 |---|---|
-| `make` | builds the LEF and CDL views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
+| `make` | builds the LEF, CDL, Liberty and Verilog views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
+| `make characterise` | runs the characteriser alone, which writes the Liberty and Verilog views in build/views/ |
 | `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests, the originality check of the cells with no device and `signoff run signoff/hd.toml`, and prints signoff/pending |
 
 Run `make` after you change a cell or a schematic, and commit the views it writes to lib/. `make check` holds each committed view equal to the one it has just built.
@@ -69,10 +70,67 @@ Run `make` after you change a cell or a schematic, and commit the views it write
 | schematic | cells/abtrack_hd__NAME.sch | drawn in xschem |
 | LEF | lib/abtrack_hd/lef/abtrack_hd__NAME.lef | scripts/write_lef.sh, from Magic |
 | CDL | lib/abtrack_hd/cdl/abtrack_hd__NAME.cdl | scripts/write_cdl.sh, from the xschem netlist |
+| Liberty | lib/abtrack_hd/lib/abtrack_hd__CORNER.lib | char/characterise.tcl |
+| Verilog | lib/abtrack_hd/verilog/abtrack_hd__NAME.v | char/characterise.tcl |
 
 The CDL writer stops rather than write a short netlist. It fails when xschem skips a record it cannot read or marks a device as missing, and when the count of device lines in the netlist differs from the count of device instances in the schematic. The count catches a symbol with no format attribute, whose device xschem drops without a word.
 
 The unit tests print a last line of the form `tests: N passed, N failed, N skipped`. A test file that raises an error while it is sourced counts as one failure, and a line `tests: FILE did not load: MESSAGE` before the summary names it. The run then exits 1, and so does `make check`.
+
+## Characterisation
+
+char/characterise.tcl characterises the cells and writes their Liberty and Verilog views. It first runs `signoff extract signoff/hd.toml`, which writes the netlists that signoff simulates to build/extracted/, so the tables come from the very netlist and models that signoff's arcs check uses. It then writes one ngspice deck for each cell and corner in build/char/CORNER/CELL/. A deck loads the models once, runs every transient of the cell at every grid point with alterparam and reset, and ends with the operating point of each legal input state. The decks run in as many workers as the machine has cores, each ngspice with one thread, and each worker measures its own waveforms once its deck has run.
+
+char/abtrack_hd.tcl is the setup. It names the corners, the grid, the Verilog point and, for each cell, its inputs, its input pairs, its output functions and its arcs. The characteriser derives the transients from the functions. For each input pair and each legal state of the other pairs, it raises and lowers the pair in one transient, and keeps the transient if an output switches. It stops with an error when an arc's `when` allows a state in which the arc does not switch, or when no transient exercises an arc.
+
+| item | value |
+|---|---|
+| corners | tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with process, supply and temperature read from signoff/hd.limits.toml |
+| models | the corner's files from libs.tech/combined in the kit, with ngspice started as the kit's spinit starts it, in hsa compatibility mode |
+| grid | 7 input slews from 0.01 to 1.5 ns and 7 loads from 0.0005 to 0.1007 pF, the load on every output |
+| input waveform | a straight ramp, whose full swing takes the slew over 0.6 |
+| delay | from 50% of the input rail to 50% of the output |
+| slew | from 20% to 80% of the supply |
+| side states | each table entry takes the slowest delay, the slowest slew and the greatest energy of the states that the arc's `when` allows |
+| capacitance | charge over swing of each input rail at the centre of the grid (0.1223 ns, 0.0071 pF), averaged over the transients in which the rail rises, or falls |
+| leakage | the power of every source at the operating point of each legal state, with gmin at 1e-15 |
+| internal energy | the supplies' energy over one edge, less the leakage and the C V^2 of each load that a rising output charges |
+
+A window of each edge is long enough for the outputs to settle, and the measurement checks that every output stands within 2% of the right rail before each edge and at the end. A short window, a missing crossing, a missing or garbled waveform file and an ngspice error each stop the run.
+
+The Verilog views give each arc's delay as the tt_025C_1v80 Liberty's cell_rise and cell_fall at the centre of the grid.
+
+### Tests of the characteriser
+
+`make check` runs these with the other unit tests, after the characterisation.
+
+| file | what it checks |
+|---|---|
+| tests/char.test | the measurement code: crossings just past each threshold, the slowest side state picked in either order, energy and charge against hand-worked numbers, and missing or garbled waveforms, logs and setups, which must fail |
+| tests/crosscheck.test | the input capacitance of inv_1 at tt_025C_1v80 against a hand estimate from its gate area, overlap and wiring, within 0.75 to 1.33 of it, and the leakage of inv_1 at two states against a separate operating-point deck, within 5% |
+| tests/specify.test | each Verilog delay against its Liberty table entry at the stated point |
+
+### Complement rails
+
+A DCVS cell's output functions are written in both rails of every input pair, as its nfet trees compute them. dcvs_xor2_1 has X = (A & B_N) | (A_N & B) and X_N = (A & B) | (A_N & B_N). Each arc starts at one rail, is positive unate and carries a `when` on the side rails under which it switches. X has an arc from A when B_N, and one from A_N when B. The reasons are these.
+
+- Every rail is a timed input. A block connects the X_N of one cell to the A_N of the next, and static timing needs arcs from A_N. A function in the true rails alone would leave the complement rails without arcs.
+- signoff's liberty check holds each arc's sense to the function. Written in the rails, every arc is unate.
+- signoff's arcs check switches both rails of a pair together, as the `legal` setting in signoff/hd.toml says, and measures from the arc's own rail. Both rails cross half the supply at the same moment, so the delay is the same from either.
+- signoff's logic check drives only legal states, where these functions equal A ^ B and (A1 & A2) | B1.
+
+One change of an input pair switches both outputs. signoff's energy item holds one arc's rise_power plus fall_power to the supplies' energy over a rise and a fall of the pair, so each arc carries the energy of the whole event. The event of A rising while B is low is the rise_power of the arc from A to X and also the fall_power of the arc from A_N to X_N. A power tool that sums internal energy over both outputs therefore counts a DCVS event twice, and you should halve the internal energy of DCVS cells in such an estimate.
+
+### Planted faults
+
+signoff/hd.toml plants two faults in a copy of the project, each of which must fail lvs.
+
+| fault | patch | caught by |
+|---|---|---|
+| A1 and B1 of dcvs_ao21_1 swapped | tests/faults/ao21_inputs_swapped.patch | lvs of abtrack_hd__dcvs_ao21_1 |
+| node c1 of the complementary nfet tree of dcvs_xor2_1 cut | tests/faults/xor2_tree_cut.patch | lvs of abtrack_hd__dcvs_xor2_1 |
+
+The plan names logic as a second catcher of both. `signoff extract` writes no netlist for a cell that fails lvs, so the entries name lvs alone.
 
 ## Sign-off
 
@@ -80,7 +138,7 @@ The project needs the `signoff` command. It judges the libraries, and only a run
 
 signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 0 when the cell differs, 1 on a copy and 2 when it cannot run, for example without the klayout module. signoff/pending keeps a row for this gap in signoff.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef and rebuilt for the four central cells. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. The run ends SIGNOFF OPEN. Logic, liberty and arcs wait for characterisation, routed for the routed block, and the spec rows for the flip and resolve benches.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and it catches both planted faults. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. The run ends SIGNOFF OPEN. Routed waits for the routed block, and the spec rows for the flip and resolve benches.
 
 ## Run times
 
