@@ -6,12 +6,7 @@ namespace eval ::abtrack::analyse {
 
 # Raise an error when an ngspice log shows a failed run
 proc ::abtrack::analyse::check_log {path} {
-    if {![file isfile $path]} {
-        error "$path: no ngspice log"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::abtrack::setup::read_text $path "no ngspice log"]
     foreach pattern {
         {\merror\M}
         {timestep too small}

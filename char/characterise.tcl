@@ -58,12 +58,7 @@ proc ::abtrack::characterise::cores {} {
 
 # Read the port order from a netlist's subcircuit line
 proc ::abtrack::characterise::ports {path cell} {
-    if {![file isfile $path]} {
-        error "$path: no such netlist; signoff extract writes it"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::abtrack::setup::read_text $path "no such netlist; signoff extract writes it"]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
         error "$path: no subcircuit $cell"
     }
@@ -82,12 +77,7 @@ proc ::abtrack::characterise::check_ports {cell ports description} {
 
 # Read a cell's area from its LEF
 proc ::abtrack::characterise::area {path} {
-    if {![file isfile $path]} {
-        error "$path: no such LEF"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::abtrack::setup::read_text $path "no such LEF"]
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$path: no SIZE line"
     }
@@ -170,12 +160,7 @@ proc ::abtrack::characterise::measure {arguments} {
 # Read a folder's results.tcl
 proc ::abtrack::characterise::results {folder} {
     set path [file join $folder results.tcl]
-    if {![file isfile $path]} {
-        error "$path: no results"
-    }
-    set channel [open $path r]
-    set result [read $channel]
-    close $channel
+    set result [::abtrack::setup::read_text $path "no results"]
     foreach key {leakage arcs capacitance area} {
         if {![dict exists $result $key]} {
             error "$path: no $key"

@@ -9,12 +9,7 @@ namespace eval ::abtrack::measure {
 # Every failure to read raises an error, because a short or garbled table
 # would otherwise turn into a wrong figure.
 proc ::abtrack::measure::read_table {path {names {}}} {
-    if {![file isfile $path]} {
-        error "$path: no such waveform file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::abtrack::setup::read_text $path "no such waveform file"]
 
     # Read the header
     set lines [split [string trim $text] \n]

@@ -4,14 +4,20 @@ namespace eval ::abtrack::setup {
     namespace export load corners evaluate legal_states sweeps
 }
 
-# Read a setup file, which is comment lines and one dict literal, as data
-proc ::abtrack::setup::read_dict {path what} {
+# Return a file's text, or raise an error that names the file and what is missing
+proc ::abtrack::setup::read_text {path missing} {
     if {![file isfile $path]} {
-        error "$path: no such $what file"
+        error "$path: $missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a setup file, which is comment lines and one dict literal, as data
+proc ::abtrack::setup::read_dict {path what} {
+    set text [read_text $path "no such $what file"]
     set body {}
     foreach line [split $text \n] {
         if {![regexp {^\s*#} $line]} {
@@ -83,12 +89,7 @@ proc ::abtrack::setup::load {path root} {
 # Only the corner tables are read. Each holds lines of key = value, where a
 # value is a quoted word or a number, and any other line there is an error.
 proc ::abtrack::setup::corners {path} {
-    if {![file isfile $path]} {
-        error "$path: no such limits file"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path "no such limits file"] \n]
 
     set result {}
     set current {}
