@@ -142,15 +142,17 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, 
 
 ## Run times
 
-These times come from one clean clone of commit 1b5272a, run with `time` and an empty HOME on the 8-core machine of the chip kind. The clone ran `make check`, then `make check` again under `taskset -c 0,1` from a clean build folder, then `signoff run signoff/hd.toml` alone.
+These times come from one clean clone of commit ffe8182, run with `time` and an empty HOME on the 8-core machine of the chip kind. The clone ran `make check`, then `make check` again under `taskset -c 0,1` from a clean build folder, then `signoff run signoff/hd.toml` alone after `make views`. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
-| `make check`, 8 cores | 28 s | 38 s |
-| `taskset -c 0,1 make check`, 2 cores | 32 s | 38 s |
-| `signoff run signoff/hd.toml` alone, 8 cores | 8 s | 21 s |
+| `make check`, 8 cores | 113 s | 432 s |
+| characterisation within it, 8 workers | 53 s | |
+| `taskset -c 0,1 make check`, 2 cores | 181 s | 320 s |
+| characterisation within it, 2 workers | 112 s | |
+| `signoff run signoff/hd.toml` alone, 8 cores | 16 s | 75 s |
 
-The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`.
+The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`, and 6 minutes for the characterisation of one library at three corners on 8 cores.
 
 ## Continuous integration
 
