@@ -5,6 +5,9 @@ ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set; point it at the folder that holds sky130A)
 endif
 export PDK_ROOT
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME is not set; point it at the OpenROAD flow folder that holds platforms/sky130hd)
+endif
 
 # Wide netgen reports for LVS
 export NETGEN_COLUMNS := 80
@@ -28,10 +31,16 @@ HD_LIB := $(HD_CORNERS:%=$(VIEWS)/lib/abtrack_hd__%.lib)
 HD_VERILOG := $(HD_NAMES:%=$(VIEWS)/verilog/%.v)
 CHARACTERISER := $(wildcard char/*.tcl)
 
-.PHONY: all views characterise install test original signoff check clean
+# Routed block
+HD_GDS := $(HD_NAMES:%=$(VIEWS)/gds/%.gds)
+BLOCK := build/block/abtrack_hd
+PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+KIT_HD_LEF := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 
-# Build the views and install them in lib/
-all: install
+.PHONY: all views characterise block install test original signoff check clean
+
+# Build the views, install them in lib/ and build the routed block
+all: install block
 
 views: $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG)
 
@@ -50,6 +59,26 @@ $(HD_LIB) $(HD_VERILOG) &: $(CHARACTERISER) $(HD_NAMES:%=cells/%.mag) $(HD_NAMES
 	tclsh char/characterise.tcl char/abtrack_hd.tcl build/char $(VIEWS)
 
 characterise: $(HD_LIB) $(HD_VERILOG)
+
+# Stream each cell with Magic, for the block's GDS
+$(VIEWS)/gds/%.gds: cells/%.mag scripts/write_gds.sh
+	@mkdir -p $(@D)
+	scripts/write_gds.sh $< $@
+
+# Place and route the block on the committed views, then stream it
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.def &: block/flow.tcl block/abtrack_hd_carry.v \
+		$(HD_NAMES:%=lib/abtrack_hd/lef/%.lef) lib/abtrack_hd/lib/abtrack_hd__tt_025C_1v80.lib
+	@mkdir -p $(BLOCK)
+	BLOCK_OUT=$(BLOCK) openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+		|| { tail -n 20 $(BLOCK)/flow.log; exit 1; }
+	@grep '^flow: ' $(BLOCK)/flow.log
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def block/stream.py block/sky130.map $(HD_GDS)
+	$(PYTHON) block/stream.py $< block/sky130.map $@ --top abtrack_hd_carry \
+		--lef $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(KIT_HD_LEF) $(HD_NAMES:%=lib/abtrack_hd/lef/%.lef) \
+		--gds $(HD_GDS) $(KIT_HD_GDS)
+
+block: $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
 
 install: views
 	@mkdir -p lib/abtrack_hd/lef lib/abtrack_hd/cdl lib/abtrack_hd/lib lib/abtrack_hd/verilog
@@ -70,10 +99,10 @@ original:
 	exit $$status
 
 # Sign off against the committed views, which rebuilt holds equal to build/views
-signoff: views
+signoff: views block
 	signoff run signoff/hd.toml
 
-check: views
+check: views block
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory original || status=1; \

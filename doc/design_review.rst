@@ -23,7 +23,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - A routed block with no filler step leaves gaps of one to three sites that break the nwell and thick-oxide spacing rules.
      - high
      - The block flow places fill_1 and fill_2 in every gap and checks the placement before routing.
-     - Step 3 and step 11 (pending rows abtrack:study:routed_block_hd and abtrack:cell:abtrack_hd__fill_1).
+     - block/flow.tcl fills every gap of the abtrack_hd block, with the kit's fill_1 and fill_2 until the library's own exist, and runs check_placement before routing. The routed check of ``signoff run signoff/hd.toml`` passes Magic's and KLayout's DRC on the block. The library's own fill cells are step 11 (pending rows abtrack:cell:abtrack_hd__fill_1 and abtrack:block:kit_fill_hd), and the abtrack_hv block is step 6 (pending row abtrack:study:routed_block_hv).
    * - R3
      - Magic grows hvntm and the implants around each device, so abutted target cells leave gaps under the spacing rules.
      - high

@@ -1,0 +1,168 @@
+# Routed block tests
+
+package require tcltest 2.5
+
+namespace eval ::blockTest {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [file join $root build block abtrack_hd]
+    variable views [file join $root build views abtrack_hd gds]
+    variable stream [file join $root block stream.py]
+    variable map [file join $root block sky130.map]
+    variable python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    variable platform [file join $::env(FLOW_HOME) platforms sky130hd]
+    variable kitGds [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+    variable cells {abtrack_hd__inv_1 abtrack_hd__tap_1 abtrack_hd__dcvs_xor2_1 abtrack_hd__dcvs_ao21_1}
+
+    # Make a scratch folder
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    variable scratch [file join $base abtrack-block-[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+
+    puts "block: the block that make builds in $build, scratch $scratch"
+
+    proc generated {name} {
+        variable scratch
+        return [file join $scratch $name]
+    }
+
+    proc lefs {} {
+        variable root
+        variable platform
+        variable cells
+        set files [list [file join $platform lef sky130_fd_sc_hd.tlef] \
+            [file join $platform lef sky130_fd_sc_hd_merged.lef]]
+        foreach cell $cells {
+            lappend files [file join $root lib abtrack_hd lef $cell.lef]
+        }
+        return $files
+    }
+
+    proc cellGds {{skip {}}} {
+        variable views
+        variable cells
+        variable kitGds
+        set files {}
+        foreach cell $cells {
+            if {$cell ne $skip} {
+                lappend files [file join $views $cell.gds]
+            }
+        }
+        lappend files $kitGds
+        return $files
+    }
+
+    # Run the stream script and return its exit status and last line
+    proc stream {def out top gds {environment {}}} {
+        variable stream
+        variable map
+        variable python
+        set command [list $python $stream $def $map $out --top $top --lef {*}[lefs] --gds {*}$gds]
+        if {[llength $environment] > 0} {
+            set command [list env {*}$environment {*}$command]
+        }
+        set status [catch {exec {*}$command 2>@1} output options]
+        if {$status} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                error "cannot run stream.py: $output"
+            }
+            set status [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $output {} output
+        }
+        return [list $status [lindex [split [string trim $output] \n] end]]
+    }
+
+    proc copyDef {name script} {
+        variable build
+        set channel [open [file join $build 6_final.def] r]
+        set text [read $channel]
+        close $channel
+        eval $script
+        set path [generated $name.def]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        return $path
+    }
+
+    # The built block
+
+    test block-1.1 {the stream of the routed block holds every cell of the library} -body {
+        variable python
+        set out [generated good.gds]
+        lassign [stream [file join $build 6_final.def] $out abtrack_hd_carry [cellGds]] status line
+        set names [exec $python -c [join {
+            "import sys, klayout.db as db"
+            "layout = db.Layout()"
+            "layout.read(sys.argv[1])"
+            "print(layout.top_cell().name, ' '.join(sorted(c.name for c in layout.each_cell() if c.name.startswith('abtrack_hd__'))))"
+        } \n] $out]
+        list $status $names
+    } -result {0 {abtrack_hd_carry abtrack_hd__dcvs_ao21_1 abtrack_hd__dcvs_xor2_1 abtrack_hd__inv_1 abtrack_hd__tap_1}}
+
+    # Missing and garbled inputs
+
+    test block-2.1 {a cell without its GDS fails} -body {
+        stream [file join $build 6_final.def] [generated missing.gds] abtrack_hd_carry [cellGds abtrack_hd__dcvs_ao21_1]
+    } -result {1 {stream: no GDS for abtrack_hd__dcvs_ao21_1}}
+
+    test block-2.2 {a top cell that the DEF does not hold fails} -body {
+        stream [file join $build 6_final.def] [generated top.gds] nokit_top [cellGds]
+    } -result [list 1 "stream: no cell nokit_top in [file join $build 6_final.def]"]
+
+    test block-2.3 {a missing DEF fails} -body {
+        stream [generated absent.def] [generated absent.gds] abtrack_hd_carry [cellGds]
+    } -match glob -result {1 {stream: cannot read *absent.def*}}
+
+    test block-2.4 {a DEF whose component count disagrees with its list fails} -body {
+        set def [copyDef miscounted {
+            regsub {COMPONENTS (\d+) ;} $text {COMPONENTS 9999 ;} text
+        }]
+        stream $def [generated miscounted.gds] abtrack_hd_carry [cellGds]
+    } -match glob -result {1 {stream: * lists 9999 components and places *}}
+
+    test block-2.5 {a DEF without components fails} -body {
+        set def [copyDef no_components {
+            regsub {COMPONENTS \d+ ;.*?END COMPONENTS\n} $text {} text
+        }]
+        stream $def [generated no_components.gds] abtrack_hd_carry [cellGds]
+    } -match glob -result {1 {stream: no COMPONENTS section in *}}
+
+    test block-2.6 {a cell whose GDS is empty fails} -body {
+        variable python
+        set empty [generated empty_inv.gds]
+        exec $python -c [join {
+            "import sys, klayout.db as db"
+            "layout = db.Layout()"
+            "layout.create_cell('abtrack_hd__inv_1')"
+            "layout.write(sys.argv[1])"
+        } \n] $empty
+        stream [file join $build 6_final.def] [generated empty.gds] abtrack_hd_carry \
+            [concat [list $empty] [cellGds abtrack_hd__inv_1]]
+    } -result {1 {stream: empty layout for abtrack_hd__inv_1}}
+
+    test block-2.7 {a missing klayout module fails} -body {
+        set hidden [generated hidden]
+        file mkdir [file join $hidden klayout]
+        set channel [open [file join $hidden klayout __init__.py] w]
+        puts $channel {raise ImportError("klayout is hidden by block.test")}
+        close $channel
+        stream [file join $build 6_final.def] [generated hidden.gds] abtrack_hd_carry [cellGds] \
+            [list PYTHONPATH=$hidden]
+    } -result {2 {stream: cannot import the klayout module}}
+
+    test block-2.8 {the flow stops when FLOW_HOME is not set} -body {
+        variable root
+        set status [catch {exec env -u FLOW_HOME BLOCK_OUT=[generated flow] \
+            openroad -exit -no_init [file join $root block flow.tcl] 2>@1} output]
+        regsub {\n?child process exited abnormally$} $output {} output
+        list $status [lindex [split [string trim $output] \n] end]
+    } -result {1 {flow: FLOW_HOME is not set}}
+
+    file delete -force $scratch
+    cleanupTests
+}
+namespace delete ::blockTest

@@ -2,7 +2,7 @@
 
 abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks and its logic, liberty and arcs checks. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv, the routed blocks and the benches are planned, and signoff/pending has a row for each of them.
+Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks and its logic, liberty and arcs checks. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv with its routed block, and the benches are planned, and signoff/pending has a row for each of them.
 
 The project is to ship two cell libraries and the tool between them.
 
@@ -54,12 +54,13 @@ Magic grows the implants around each cell's own devices when it writes GDS. A ba
 
 ## Building
 
-You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xschem, ngspice, KLayout, Tcl 8.6 with tcltest, Python 3 with the klayout module, GNU make, the sky130A kit under $PDK_ROOT, and `signoff`.
+You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xschem, ngspice, KLayout, OpenROAD, Tcl 8.6 with tcltest, Python 3 with the klayout module, GNU make, the sky130A kit under $PDK_ROOT, the OpenROAD flow's sky130hd platform under $FLOW_HOME, and `signoff`.
 
 | command | what it does |
 |---|---|
 | `make` | builds the LEF, CDL, Liberty and Verilog views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
 | `make characterise` | runs the characteriser alone, which writes the Liberty and Verilog views in build/views/ |
+| `make block` | places, routes and streams the abtrack_hd routed block in build/block/abtrack_hd/ |
 | `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests, the originality check of the cells with no device and `signoff run signoff/hd.toml`, and prints signoff/pending |
 
 Run `make` after you change a cell or a schematic, and commit the views it writes to lib/. `make check` holds each committed view equal to the one it has just built.
@@ -132,13 +133,38 @@ signoff/hd.toml plants two faults in a copy of the project, each of which must f
 
 The plan names logic as a second catcher of both. `signoff extract` writes no netlist for a cell that fails lvs, so the entries name lvs alone.
 
+## Routed block
+
+block/abtrack_hd_carry.v is a four-bit dual-rail carry chain. Each bit makes its inputs a, b and g dual-rail with inv_1, forms the propagate p = a ^ b and the sum p ^ c with dcvs_xor2_1, and the next carry (p & c) | g with dcvs_ao21_1. One more inv_1 makes the carry in dual-rail. The block has no constant input, because the library has no tie cell yet.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| a, b | input | 4 | the operands |
+| g | input | 4 | the generate input of each bit |
+| ci | input | 1 | the carry in |
+| s, s_n | output | 4 | both rails of the sum |
+| co, co_n | output | 1 | both rails of the carry out |
+
+`make block` runs block/flow.tcl in OpenROAD and then block/stream.py. The flow reads the sky130hd technology LEF from $FLOW_HOME, the library's LEF and its tt_025C_1v80 Liberty. It builds unithd rows at 35% utilisation, inserts abtrack_hd__tap_1 at the kit's tap distance of 14 um, builds the met1 rails and met4 straps, places the pins on met2 and met3, places the cells, fills every gap, checks the placement and routes on met1 to met4. It stops when detailed routing leaves a violation. Until the library has its own fill cells, the kit's sky130_fd_sc_hd__fill_1 and fill_2 fill the gaps, and signoff/pending has a row for them. The stream script writes the block's GDS from the routed DEF, with the project's cells as scripts/write_gds.sh streams them from Magic and the kit's fill cells from the kit's GDS. It fails when a placed cell has no GDS or an empty one.
+
+tests/block.test runs the stream script on the routed DEF with a cell's GDS missing or empty, a wrong top cell, a missing or garbled DEF and a hidden klayout module, each of which must fail. Results go to build/block/abtrack_hd/ and are never committed. signoff/hd.toml names the routed database and GDS in its `[routed]` table.
+
+| item | value |
+|---|---|
+| cells | 13 inv_1, 8 dcvs_xor2_1 and 4 dcvs_ao21_1 |
+| taps | 12 tap_1 |
+| fill | 180 sky130_fd_sc_hd__fill_2 and 15 sky130_fd_sc_hd__fill_1 |
+| core | 10 rows of 63 sites, 28.98 um by 27.2 um |
+| die | 40.355 um by 40.355 um |
+| cell area | 319 um2, taps included |
+
 ## Sign-off
 
 The project needs the `signoff` command. It judges the libraries, and only a run whose last line is SIGNOFF PASS is signed off. signoff/hd.toml configures abtrack_hd and includes the locked limits in signoff/hd.limits.toml, which is a copy of the specification and is never edited. signoff/pending lists, one row each with its reason, every check that does not pass yet and every cell, study and planted fault of the plan that is not built yet. While it holds a row, a run ends SIGNOFF OPEN at best, and there is no release.
 
 signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 0 when the cell differs, 1 on a copy and 2 when it cannot run, for example without the klayout module. signoff/pending keeps a row for this gap in signoff.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and it catches both planted faults. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. The run ends SIGNOFF OPEN. Routed waits for the routed block, and the spec rows for the flip and resolve benches.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. The run ends SIGNOFF OPEN, because the spec rows wait for the flip and resolve benches.
 
 ## Run times
 
