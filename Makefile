@@ -31,6 +31,9 @@ HD_LIB := $(HD_CORNERS:%=$(VIEWS)/lib/abtrack_hd__%.lib)
 HD_VERILOG := $(HD_NAMES:%=$(VIEWS)/verilog/%.v)
 CHARACTERISER := $(wildcard char/*.tcl)
 
+# Bench decks, written from the characterisation setup
+BENCH_DECKS := build/benches/flip.sp build/benches/resolve.sp
+
 # Routed block
 HD_GDS := $(HD_NAMES:%=$(VIEWS)/gds/%.gds)
 BLOCK := build/block/abtrack_hd
@@ -42,7 +45,7 @@ KIT_HD_LEF := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 # Build the views, install them in lib/ and build the routed block
 all: install block
 
-views: $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG)
+views: $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG) $(BENCH_DECKS)
 
 $(VIEWS)/lef/%.lef: cells/%.mag scripts/write_lef.sh
 	@mkdir -p $(@D)
@@ -59,6 +62,12 @@ $(HD_LIB) $(HD_VERILOG) &: $(CHARACTERISER) $(HD_NAMES:%=cells/%.mag) $(HD_NAMES
 	tclsh char/characterise.tcl char/abtrack_hd.tcl build/char $(VIEWS)
 
 characterise: $(HD_LIB) $(HD_VERILOG)
+
+# Write the flip and resolve decks for every DCVS cell
+$(BENCH_DECKS) &: benches/write_benches.tcl benches/bench.tcl char/setup.tcl char/abtrack_hd.tcl \
+		$(HD_NAMES:%=lib/abtrack_hd/cdl/%.cdl)
+	@mkdir -p build/benches
+	tclsh benches/write_benches.tcl char/abtrack_hd.tcl lib/abtrack_hd/cdl build/benches
 
 # Stream each cell with Magic, for the block's GDS
 $(VIEWS)/gds/%.gds: cells/%.mag scripts/write_gds.sh
@@ -86,6 +95,7 @@ install: views
 	cp $(HD_CDL) lib/abtrack_hd/cdl/
 	cp $(HD_LIB) lib/abtrack_hd/lib/
 	cp $(HD_VERILOG) lib/abtrack_hd/verilog/
+	cp $(BENCH_DECKS) benches/
 
 test:
 	tclsh tests/all.tcl

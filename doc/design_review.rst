@@ -38,7 +38,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - A resolve bench that prints only a 0 or 1 count gives the same value in all 30 samples, which signoff refuses, and passes a cell that fails 2% of the time in 55% of runs.
      - high
      - The resolve bench prints the settling time beside the count, and the locked settle rows bind it at the mean plus three sigma.
-     - Step 8 (pending rows hd:spec:resolve_* and hd:spec:settle_*).
+     - benches/resolve.sp prints CELL_correct and CELL_settle_ns for dcvs_xor2_1 and dcvs_ao21_1, and the spec check of ``signoff run signoff/hd.toml`` binds both over 30 mismatch samples at tt. tests/bench.test holds the slowest settling of dcvs_ao21_1 to a second simulation of that change alone, read from its waveform. The rows of the cells not drawn yet stay pending (hd:spec:resolve_* and hd:spec:settle_*).
    * - R6
      - The mismatch study read a report that ``signoff sim`` does not write, and its goal of 300 out of 300 bounds the failure rate only at 1%.
      - medium
@@ -78,7 +78,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - Resolve applies each legal vector once, in counting order. In dcvs_ao21_1 the vector 110, the only one where the A1-A2 stack alone pulls nx low, follows 101, where X is already 1, so the stack never has to overturn the keeper and a sample in which it cannot still passes.
      - high
      - The resolve bench applies every ordered pair of different legal vectors (56 for three input pairs) and takes both the correct flag and the slowest settling over all of them.
-     - Not built yet. The resolve bench is step 8 (pending row abtrack:study:resolve_bench).
+     - benches/resolve.sp, written by benches/write_benches.tcl, drives each cell along one walk through every ordered pair of different legal vectors (12 for dcvs_xor2_1, 56 for dcvs_ao21_1). tests/bench.test checks that the walk takes each ordered pair once.
    * - S2
      - The flip rows cover the supply and temperature extremes at sf and fs without mismatch, while resolve and ``make mc`` sample mismatch only at nominal supply and 25 C. A tree that beats the keeper by a few percent at one extreme passes every row and still sticks in a share of cells.
      - high
@@ -93,12 +93,12 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - Most ordered changes of a DCVS cell leave its outputs where they were, so a swing taken as the output's own movement reads 0% on a good cell, and a plain rail separation reads about 100% on a stuck one.
      - high
      - The flip bench prints the separation of the output pair signed against the expected pair, 100 (V(expected high) - V(expected low)) / vdd at the end of each step, and the row takes the least over all changes.
-     - Not built yet. The flip bench is step 8 (pending row abtrack:study:flip_bench).
+     - benches/flip.sp prints CELL_swing_pct so, and the flip rows of ``signoff run signoff/hd.toml`` bind it at sf and fs over 1.6 to 1.95 V and -40 to 125 C. tests/bench.test runs the measurement on behavioural cells: one that settles reads 100, a stuck one -100.
    * - R14
      - A sample that never settles leaves its measure empty, signoff voids the run, and ``make mc`` loses the very failure it looks for. One ``signoff sim`` call with several conditions gives the wrong set, and two calls into one folder delete each other's values.
      - high
      - Every bench prints finite figures in every run, ``make mc`` makes one call per condition into its own folder, and it counts a void run as an unresolved sample with its seed.
-     - Not built yet. The benches and the study are step 8 (pending rows abtrack:study:resolve_bench and abtrack:study:make_mc).
+     - benches/flip.sp, benches/resolve.sp and benches/margin.tcl print every figure from vector arithmetic on the linearised transient, with no measure that can fail, and a change that does not settle counts its whole step with a correct flag of 0 (tests/bench.test, bench-2.3). ``make mc`` is step 8 (pending row abtrack:study:make_mc).
    * - R15
      - The settling time is skewed toward the flip limit, so its mean plus 4.3 sigma overstates the margin.
      - high

@@ -162,6 +162,29 @@ namespace eval ::blockTest {
         list $status [lindex [split [string trim $output] \n] end]
     } -result {1 {flow: FLOW_HOME is not set}}
 
+    # Cell GDS writer
+
+    test block-3.1 {write_gds.sh streams a cell whose only top cell is the cell} -body {
+        variable root
+        variable python
+        set out [generated inv.gds]
+        exec [file join $root scripts write_gds.sh] [file join $root cells abtrack_hd__inv_1.mag] $out
+        exec $python -c [join {
+            "import sys, klayout.db as db"
+            "layout = db.Layout()"
+            "layout.read(sys.argv[1])"
+            "print(' '.join(cell.name for cell in layout.top_cells()))"
+        } \n] $out
+    } -result abtrack_hd__inv_1
+
+    test block-3.2 {write_gds.sh refuses a file that is not a Magic layout and leaves no view} -body {
+        variable root
+        set out [generated schematic.gds]
+        set status [catch {exec [file join $root scripts write_gds.sh] \
+            [file join $root cells abtrack_hd__inv_1.sch] $out 2>@1} output]
+        list $status [string match "*is not a Magic layout*" $output] [file exists $out]
+    } -result {1 1 0}
+
     file delete -force $scratch
     cleanupTests
 }
