@@ -82,8 +82,8 @@ A row whose test belongs to a later step of the plan names that step, and signof
    * - S2
      - The flip rows cover the supply and temperature extremes at sf and fs without mismatch, while resolve and ``make mc`` sample mismatch only at nominal supply and 25 C. A tree that beats the keeper by a few percent at one extreme passes every row and still sticks in a share of cells.
      - high
-     - ``make mc`` also samples sf and fs at the four supply and temperature extremes of the flip rows and fails on any unresolved sample.
-     - Not built yet. The study is step 8 (pending row abtrack:study:make_mc).
+     - ``make mc`` also samples sf and fs at the four supply and temperature extremes of the flip rows and fails on any unresolved sample. The margin rows bind the keeper margin at 1.5 or more over the same conditions.
+     - The margin rows margin_dcvs_xor2_1 and margin_dcvs_ao21_1 of ``signoff run signoff/hd.toml`` pass, at 2.5 and 2 in the worst condition. The mismatch study is step 8 (pending row abtrack:study:make_mc).
    * - S3
      - A DCVS cell raises one output before it drops the other, so both rails of its output pair are high for a while and the next cell's trees both conduct against its keepers. Input pairs that cross ideally at half the supply leave this crowbar energy out of Liberty and of the comparison with sky130_fd_sc_hd.
      - medium
@@ -108,7 +108,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - The budget of ``make mc`` left about 3 s of transient per run, while a 56-change deck took 14 s on average, and it left out the margin bench.
      - medium
      - ``make mc`` is budgeted at about 80 minutes per library on 8 cores, the margin bench runs its six keeper copies in one ngspice process, and the benches' CPU time is measured when they land.
-     - Not built yet. The benches are step 8 (pending rows abtrack:study:flip_bench and abtrack:study:make_mc).
+     - benches/margin.tcl runs its six keeper copies in one ngspice process for each condition. The README gives the wall time that the flip, resolve and margin benches add to ``make check`` on 8 cores and under ``taskset -c 0,1``. ``make mc`` is step 8 (pending row abtrack:study:make_mc).
    * - R17
      - Speed targets held only by stretch rows fail nothing, so a redrawn cell that misses its target, or an edit back to the slow sizing, passes CI.
      - high

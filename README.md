@@ -2,7 +2,7 @@
 
 abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks and its logic, liberty and arcs checks. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv with its routed block, and the benches are planned, and signoff/pending has a row for each of them.
+Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle and keeper margin rows of the specification. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv with its routed block and benches, and the rest of both libraries are planned, and signoff/pending has a row for each of them.
 
 The project is to ship two cell libraries and the tool between them.
 
@@ -34,7 +34,7 @@ A DCVS cell takes both rails of every input and gives both rails of its output. 
 | DCVS tree nfets in series | nfet_01v8 | 0.84 um, two fingers | 0.15 um |
 | DCVS output inverters | nfet_01v8, pfet_01v8_hvt | 0.42 um, 0.84 um | 0.15 um |
 
-The keepers are no wider than a single tree nfet, and they use the high-threshold pfet, so that every tree path can overturn its keeper on its own. The flip bench measures that margin at sf and fs over the supply and temperature range of the specification. It is step 8 of the plan, and its rows stand in signoff/pending until then.
+The keepers are no wider than a single tree nfet, and they use the high-threshold pfet, so that every tree path can overturn its keeper on its own. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
 
 The rows are tapless. VPB and VNB are pins of every cell but tap_1, which ties the wells to the rails. Place a tap_1 within 15 um of every cell.
 
@@ -157,6 +157,80 @@ tests/block.test runs the stream script on the routed DEF with a cell's GDS miss
 | core | 10 rows of 63 sites, 28.98 um by 27.2 um |
 | die | 40.355 um by 40.355 um |
 | cell area | 319 um2, taps included |
+| flow and stream, wall time | 15 s, in the clean clone of commit e692cf4 that the section on run times names |
+
+## Benches
+
+benches/flip.sp and benches/resolve.sp hold every DCVS cell of the library. benches/write_benches.tcl writes them from the characterisation setup and the CDL views, `make` writes them again into build/benches/, and signoff's rebuilt check holds the committed decks equal to those. Each deck drives each cell along one walk through every ordered pair of different legal vectors, 12 changes for dcvs_xor2_1 and 56 for dcvs_ao21_1, in one transient. A DCVS cell holds its state, so a tree path has to overturn its keeper only when the vector before left the other rail high, and only the full set of ordered changes puts every tree path against every keeper state.
+
+| setting | value |
+|---|---|
+| step | 3 ns for each change |
+| input pair | both rails ramp in 50 ps, in opposite directions, and cross at half the supply at the start of the step |
+| load | 10 fF on each output rail |
+| transient | 5 ps between samples and at most 5 ps of time step |
+
+The time step limit follows a review run, in which a 10 ps limit lost the time step on the dcvs_ao21_1 change from 111 to 000.
+
+| figure | bench | meaning |
+|---|---|---|
+| CELL_swing_pct | flip | the least separation of the output pair over all changes, signed against the expected pair: 100 (V(expected high) - V(expected low)) / vdd at the end of each step, so a held pair reads about +100 and a stuck change about -100 |
+| CELL_correct | resolve | 1 when both outputs stand within 10% of their expected rails at the end of every step, else 0 |
+| CELL_settle_ns | resolve | the slowest settling over all changes, from the input crossing until the later output stays within 10% of its rail, where a change that never settles counts its whole step |
+| CELL_keeper_margin | margin_CELL | the largest factor on the width of both keepers at which every change still flips, from the factors 1, 1.25, 1.5, 2, 2.5 and 3 |
+
+Every figure comes from vector arithmetic on the linearised transient, and no measure in a deck can fail, so every run prints finite figures. An ideal source beside each output steps to the rail that the output should reach, and the decks compare the outputs with it.
+
+### Keeper margin
+
+benches/margin.tcl is a command bench that signoff runs for one cell at each corner and condition. It finds the keeper pair in the extracted netlist, the two pfets on VPWR whose gates sit on each other's drains. It writes one deck with a copy of the cell for each factor, with both keepers' w, ad, as, pd and ps multiplied by the factor, and runs all copies along the flip bench's walk in one ngspice process. A copy passes when its signed swing is 95 or more at the end of every step, the flip rows' bound. The margin is the largest factor at which that copy and every copy of a smaller factor pass, and 0 when the first fails.
+
+The rows margin_dcvs_xor2_1 and margin_dcvs_ao21_1 are the project's own, in signoff/hd.toml, and not in the locked limits. They bind the margin at 1.5 or more at sf and fs, over the flip rows' supplies and temperatures. The cross-coupled pair regenerates, so a cell that flips at all reaches nearly full swing, and the flip rows alone show no margin.
+
+### Results
+
+These figures come from `make check` on a clean clone of commit e692cf4. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
+
+| corner | vdd | temp | dcvs_xor2_1 swing | dcvs_ao21_1 swing | dcvs_xor2_1 margin | dcvs_ao21_1 margin |
+|---|---|---|---|---|---|---|
+| sf_025C_1v80 | 1.6 V | -40 C | 100.0% | 100.0% | 3 or more | 3 or more |
+| sf_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 3 or more | 3 or more |
+| sf_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
+| sf_025C_1v80 | 1.95 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
+| fs_025C_1v80 | 1.6 V | -40 C | 100.0% | 100.0% | 2.5 | 2 |
+| fs_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 3 or more | 2.5 |
+| fs_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 2.5 | 2 |
+| fs_025C_1v80 | 1.95 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
+
+| cell | correct, 30 samples | settling, least to greatest | settling, mean | settling, mean plus three sigma |
+|---|---|---|---|---|
+| dcvs_xor2_1 | 1 in every sample | 0.455 to 0.525 ns | 0.479 ns | 0.524 ns |
+| dcvs_ao21_1 | 1 in every sample | 0.465 to 0.540 ns | 0.494 ns | 0.552 ns |
+
+The least swing of 100.0% rounds 99.9999%. The margin is limited at fs and 1.6 V, where the high-threshold keeper opposite a falling inner node turns on late.
+
+### Cross-checks
+
+tests/bench.test runs the dcvs_ao21_1 walk at tt_025C_1v80 alone, takes its slowest change, from 000 to 101, and simulates that change on its own with a 1 ps time step, reading the settling from the waveform. In the run named above, the walk gave 490 ps and the single change 480 ps, 2% apart, where the test allows 5%.
+
+tests/margin.test runs tests/cases/margin/crosscheck.sp at fs_025C_1v80, 1.6 V and -40 C, with each cell's keepers at its margin and at the next factor. Each change starts from the operating point of the vector before it and is read at the end of a 3 ns step.
+
+| cell | change | X and X_N at the margin | X and X_N one factor above |
+|---|---|---|---|
+| dcvs_xor2_1 | AB from 00 to 01, X should rise | 1.600 V and 0 V, at 2.5 | 2.1 mV and 1.600 V, at 3, stuck |
+| dcvs_xor2_1 | AB from 10 to 11, X should fall | 0 V and 1.600 V, at 2.5 | 1.600 V and 0.15 mV, at 3, stuck |
+| dcvs_ao21_1 | A1 A2 B1 from 000 to 011 | 1.600 V and 0 V, at 2 | 0.10 mV and 1.600 V, at 2.5, stuck |
+| dcvs_ao21_1 | from 000 to 101 | 1.600 V and 0 V, at 2 | 0.09 mV and 1.600 V, at 2.5, stuck |
+| dcvs_ao21_1 | from 000 to 110 | 1.600 V and 0 V, at 2 | 20.5 mV and 1.600 V, at 2.5, stuck |
+
+In the full walk the same changes fail and no others: steps 1 and 11 of 12 for dcvs_xor2_1 at 3, and steps 5, 9 and 11 of 56 for dcvs_ao21_1 at 2.5.
+
+### Tests of the benches
+
+| file | what it checks |
+|---|---|
+| tests/bench.test | the walk through every ordered pair, the complementary rails of the stimulus, the measurement on behavioural cells (one that settles, one that stops just inside and just outside the 10% band, and a stuck one), and the settling cross-check |
+| tests/margin.test | the keeper search on a netlist with no pair, two pairs, a missing or garbled netlist, the margin pick with the last passing factor the largest, the smallest, none, and a pass after a failure, a cell whose keepers are already doubled, whose margin halves, and the margin cross-check |
 
 ## Sign-off
 
@@ -164,21 +238,23 @@ The project needs the `signoff` command. It judges the libraries, and only a run
 
 signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 0 when the cell differs, 1 on a copy and 2 when it cannot run, for example without the klayout module. signoff/pending keeps a row for this gap in signoff.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. The run ends SIGNOFF OPEN, because the spec rows wait for the flip and resolve benches.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle and keeper margin rows of dcvs_xor2_1 and dcvs_ao21_1. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells.
 
 ## Run times
 
-These times come from one clean clone of commit ffe8182, run with `time` and an empty HOME on the 8-core machine of the chip kind. The clone ran `make check`, then `make check` again under `taskset -c 0,1` from a clean build folder, then `signoff run signoff/hd.toml` alone after `make views`. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives.
+These times come from one clean clone of commit e692cf4, run with `time` and an empty HOME on the 8-core machine of the chip kind. The clone ran `make check`, then `make block` alone after removing build/block, then `make check` again under `taskset -c 0,1` from a clean build folder. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve and margin benches.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
-| `make check`, 8 cores | 113 s | 432 s |
-| characterisation within it, 8 workers | 53 s | |
-| `taskset -c 0,1 make check`, 2 cores | 181 s | 320 s |
-| characterisation within it, 2 workers | 112 s | |
-| `signoff run signoff/hd.toml` alone, 8 cores | 16 s | 75 s |
+| `make check`, 8 cores | 226 s | 1109 s |
+| characterisation within it, 8 workers | 47 s | |
+| benches within it, 8 cores | 100 s | |
+| `make block` alone | 15 s | 15 s |
+| `taskset -c 0,1 make check`, 2 cores | 651 s | 1202 s |
+| characterisation within it, 2 workers | 109 s | |
+| benches within it, 2 cores | 451 s | |
 
-The specification allows `make check` 60 minutes on 8 cores, and the plan budgets 110 minutes under `taskset -c 0,1`, and 6 minutes for the characterisation of one library at three corners on 8 cores.
+The specification allows `make check` 60 minutes on 8 cores. The plan budgets 110 minutes under `taskset -c 0,1`, and 6 minutes for the characterisation of one library at three corners on 8 cores.
 
 ## Continuous integration
 
