@@ -113,12 +113,12 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - Speed targets held only by stretch rows fail nothing, so a redrawn cell that misses its target, or an edit back to the slow sizing, passes CI.
      - high
      - The delay targets are binding project rows at tt, and the kit figures and energies stay stretch rows.
-     - Not built yet. The compare bench and the faster sizing are step 10 (pending row abtrack:study:compare).
+     - The rows compare_delay_dcvs_xor2_1 (at most 320 ps) and compare_delay_dcvs_ao21_1 (at most 340 ps) of signoff/hd.toml bind at tt. Both fail with today's cells, at 438 and 459 ps, and stand in signoff/pending with those figures until the faster sizing and the redraw.
    * - R18
      - A worst pick that takes the least arc, or a driver energy added instead of subtracted, passes a cross-check of one arc against Liberty.
      - high
      - Tests of the worst pick in both orders, the kit delays against the kit's Liberty, a rail capacitance and the ideal-rail energy against the project's Liberty, the driven energy against a run of the driven cell's own supply, and a garbled result file.
-     - Not built yet. The compare bench is step 10 (pending row abtrack:study:compare).
+     - tests/compare.test: the worst pick in both orders, the kit delays against the kit's tt Liberty, one arc, every rail's capacitance and the ideal-input energy against the project's Liberty, the driven energy against tests/cases/compare/driven.sp, and missing, cut and garbled results. Taking the least arc, flipping the energy's sign, accepting a missing file and adding the driver's energy each failed a test in a scratch copy.
    * - R19
      - A standard-threshold keeper gains margin in abtrack_hd that the retargeted cell loses, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5.
      - high

@@ -232,6 +232,28 @@ In the full walk the same changes fail and no others: steps 1 and 11 of 12 for d
 | tests/bench.test | the walk through every ordered pair, the complementary rails of the stimulus, the measurement on behavioural cells (one that settles, one that stops just inside and just outside the 10% band, and a stuck one), and the settling cross-check |
 | tests/margin.test | the keeper search on a netlist with no pair, two pairs, a missing or garbled netlist, the margin pick with the last passing factor the largest, the smallest, none, and a pass after a failure, a cell whose keepers are already doubled, whose margin halves, and the margin cross-check |
 
+## Comparison with the kit
+
+benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd cell at tt_025C_1v80: dcvs_xor2_1 beside xor2_1 and dcvs_ao21_1 beside a21o_1. signoff supplies both netlists extracted from their layouts. The bench runs three circuits in one transient. The DCVS cell on ideal input pairs whose rails cross at half the supply, the kit cell, and the DCVS cell with each input pair driven by an extracted copy of the same cell wired as a buffer, on a supply of its own. Every input slews in 0.2 ns from 20% to 80% of the supply, and every output carries 10 fF. The inputs walk so that every change of an input comes once after every change that can come before it, because the charge left on the inner stack nodes moves some delays by up to 9%.
+
+| figure | meaning |
+|---|---|
+| CELL_delay_ps | the worst 50% delay over every arc, edge, side state and history |
+| CELL_energy_fj | the supply energy per change that switches the outputs, with ideal input pairs, less the leakage, with the C V^2 of the rising output's load included |
+| CELL_driven_energy_fj | the same with driven input pairs, less the drivers' own supply energy, which adds the current that flows while both rails of an input pair are high (second review case S3) |
+| CELL_cap_RAIL_ff | the input capacitance of each rail, as charge over swing |
+
+The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at most 320 ps for dcvs_xor2_1 and 340 ps for dcvs_ao21_1 at tt_025C_1v80. The kit figures, the energies and the capacitances are stretch rows, which print and gate nothing. Both delay rows fail with the cells as drawn today, and stand in signoff/pending with their figures until the faster sizing and the redraw of both cells.
+
+| cell | worst delay | energy, ideal inputs | energy, driven inputs | rail capacitance |
+|---|---|---|---|---|
+| dcvs_xor2_1 | 438 ps (X 434, X_N 438) | 75.0 fJ | 80.8 fJ | 3.05 to 4.75 fF |
+| sky130_fd_sc_hd__xor2_1 | 320 ps | 27.0 fJ | | 4.27 to 4.37 fF |
+| dcvs_ao21_1 | 459 ps (X 403, X_N 459) | 73.2 fJ | 76.1 fJ | 0.87 to 2.09 fF |
+| sky130_fd_sc_hd__a21o_1 | 279 ps | 28.5 fJ | | 2.35 to 2.60 fF |
+
+tests/compare.test holds the kit delays to the kit's own tt Liberty at 0.2 ns and 10 fF within 10%, one arc of dcvs_xor2_1 and every rail's capacitance to the project's Liberty within 5%, the ideal-input energy to the Liberty's rise_power and fall_power of the same arc plus the load's C V^2, and the driven energy to a second run that measures only the driven cell's supply within 2%. It also tests the worst-delay pick with unequal arcs in both orders and missing or garbled results. The kit's Liberty reads its cells about 6% faster than this bench simulates their extracted layouts (302 against 320 ps for xor2_1), and a separate deck gave the same 6%, so that tolerance is 10%, as signoff allows for the median of an extracted kit cell against its tables.
+
 ## Sign-off
 
 The project needs the `signoff` command. It judges the libraries, and only a run whose last line is SIGNOFF PASS is signed off. signoff/hd.toml configures abtrack_hd and includes the locked limits in signoff/hd.limits.toml, which is a copy of the specification and is never edited. signoff/pending lists, one row each with its reason, every check that does not pass yet and every cell, study and planted fault of the plan that is not built yet. While it holds a row, a run ends SIGNOFF OPEN at best, and there is no release.
