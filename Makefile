@@ -40,7 +40,7 @@ BLOCK := build/block/abtrack_hd
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 KIT_HD_LEF := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 
-.PHONY: all views characterise block install test original signoff check clean
+.PHONY: all views characterise block install test original signoff check sizing clean
 
 # Build the views, install them in lib/ and build the routed block
 all: install block
@@ -119,6 +119,12 @@ check: views block
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Run the resize study of the DCVS cells, which takes about half an hour on
+# four workers and is not part of check
+sizing:
+	signoff extract signoff/hd.toml
+	tclsh studies/sizing.tcl
 
 clean:
 	rm -rf build

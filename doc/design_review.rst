@@ -123,7 +123,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - A standard-threshold keeper gains margin in abtrack_hd that the retargeted cell loses, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5.
      - high
      - Before the sizes are frozen, each candidate is mapped to g5v0d10v5 with the plan's drive ratios and its keeper margin is measured at fs and sf, 3.0 V, -40 and 125 C.
-     - Not built yet. The sizing belongs to step 10 (pending row abtrack:study:compare).
+     - studies/sizing.tcl (``make sizing``) maps each candidate to g5v0d10v5 and runs the margin bench at sf and fs, 3.0 V, -40 and 125 C. Every candidate's target margin was at least its source margin, 3 or more for both recommended sizes. tests/sizing.test holds the mapping of a 0.42 um nfet and pfet, the snapping and the device roles. The redraw to the chosen sizes is pending (abtrack:cell:redraw_dcvs_hd).
    * - C1
      - A test file that raises an error while tests/all.tcl sources it, for example when the originality tests' variant script crashes, drops out of the counts. The summary reads ``tests: 49 passed, 0 failed`` and ``.ci/run`` exits 0.
      - high

@@ -61,6 +61,7 @@ You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xs
 | `make` | builds the LEF, CDL, Liberty and Verilog views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
 | `make characterise` | runs the characteriser alone, which writes the Liberty and Verilog views in build/views/ |
 | `make block` | places, routes and streams the abtrack_hd routed block in build/block/abtrack_hd/ |
+| `make sizing` | runs the resize study of the DCVS cells into build/studies/sizing/, which is not part of `make check` |
 | `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests, the originality check of the cells with no device and `signoff run signoff/hd.toml`, and prints signoff/pending |
 
 Run `make` after you change a cell or a schematic, and commit the views it writes to lib/. `make check` holds each committed view equal to the one it has just built.
@@ -253,6 +254,29 @@ The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at
 | sky130_fd_sc_hd__a21o_1 | 279 ps | 28.5 fJ | | 2.35 to 2.60 fF |
 
 tests/compare.test holds the kit delays to the kit's own tt Liberty at 0.2 ns and 10 fF within 10%, one arc of dcvs_xor2_1 and every rail's capacitance to the project's Liberty within 5%, the ideal-input energy to the Liberty's rise_power and fall_power of the same arc plus the load's C V^2, and the driven energy to a second run that measures only the driven cell's supply within 2%. It also tests the worst-delay pick with unequal arcs in both orders and missing or garbled results. The kit's Liberty reads its cells about 6% faster than this bench simulates their extracted layouts (302 against 320 ps for xor2_1), and a separate deck gave the same 6%, so that tolerance is 10%, as signoff allows for the median of an extracted kit cell against its tables.
+
+### Resize study
+
+The DCVS cells as drawn miss both delay targets, so studies/sizing.tcl resizes copies of their extracted netlists by device role and measures each candidate in both libraries. It maps each copy to g5v0d10v5 devices as the retargeter is planned to, with W times 1.37 for nfets and 0.85 for pfets, L at 0.5 um, and the 0.42 um floor met by a longer device. It then runs the keeper margin at sf and fs, 3.0 V, -40 and 125 C, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5 and the source's margin need not carry over. The copies keep the drawn layout's wiring capacitors, so the redrawn cells will differ somewhat. The figures below come from one run of studies/sizing.tcl, as committed with this table, on the cells of commit 4adaa61, with 420 ngspice runs in 1713 s of wall time on four workers. build/studies/sizing/sizing.md holds every candidate, state and condition.
+
+| candidate | keeper | output nfet, pfet | tree finger | B1 of ao21 | extra sites | worst delay, xor2 and ao21 | energy | source margin | target margin |
+|---|---|---|---|---|---|---|---|---|---|
+| as drawn | 0.42 hvt | 0.42, 0.84 | 0.42 | 0.42 | 0, 0 | 438, 459 ps | 75.5, 72.5 fJ | 2.5, 2 | 3 or more |
+| 0.84 hvt, outputs and trees 0.65 | 0.84 hvt | 0.65, 0.84 | 0.65 | 0.65 | 0, 0 | 326, 362 ps | 93.2, 90.9 fJ | 2, 1.5 | 3 or more, 2.5 |
+| 0.63 hvt, outputs and trees 0.63 | 0.63 hvt | 0.63, 0.84 | 0.63 | 0.63 | 0, 0 | 356, 388 ps | 86.1, 83.2 fJ | 3 or more, 2 | 3 or more |
+| 0.63 standard threshold, outputs and trees 0.63 | 0.63 pfet_01v8 | 0.63, 0.84 | 0.63 | 0.63 | 0, 0 | 312, 345 ps | 90.2, 87.0 fJ | 3 or more, 2 | 3 or more |
+| chosen for dcvs_xor2_1 | 1.00 hvt | 0.65, 0.63 | 0.65 | | 0 | 313 ps | 97.0 fJ | 2 | 3 or more |
+| chosen for dcvs_ao21_1 | 0.84 hvt | 0.65, 0.63 | 0.65 | 0.84 | 2 | 324 ps | 88.5 fJ | 2 | 3 or more |
+
+The delays are the worst 50% delay over every change of one input pair, at tt, 1.8 V and 25 C, with 0.2 ns slews and 10 fF on each output, as the compare bench takes them. Extra sites are an estimate from the added fingers and the free room of each row. Leakage stays between 5.5 and 12.4 pW for every high-threshold candidate, while a standard-threshold keeper leaks 188 to 194 pW.
+
+The study recommends a 1.0 um high-threshold keeper for dcvs_xor2_1 and a 0.84 um one with a 0.84 um B1 for dcvs_ao21_1, both with 0.65 um tree fingers and output nfets and 0.63 um output pfets. The reasons are these.
+- Both meet their targets with one pfet type, so the hvtp band needs no hole and the retargeter no second pfet type.
+- dcvs_xor2_1 needs the 1.0 um keeper, because 0.84 um misses the target by 1 ps.
+- dcvs_ao21_1 keeps a margin of 2 with the 0.84 um keeper, where 1.0 um leaves it at the 1.5 bound. Its slow edge is X_N falling behind the lone B1 nfet, and widening B1 alone cut its worst delay from 362 to 330 ps.
+- The target margin is at least the source margin in every candidate.
+
+dcvs_xor2_1 leads its target by only 7 ps, so the redrawn cell must be measured again. The cells have not been redrawn yet, and the compare delay rows stand in signoff/pending until they are.
 
 ## Sign-off
 
