@@ -390,42 +390,31 @@ proc ::abtrack::compare::rail_source {name node rail plan} {
     return [::abtrack::bench::source $name $node $levels $crossings [dict get $plan ramp]]
 }
 
+# Return the voltages of a circuit's inputs and outputs, and with sources
+# the currents of its input sources, named with the circuit's prefix
+proc ::abtrack::compare::vector_names {prefix description sources} {
+    set names {}
+    foreach input [dict get $description inputs] {
+        lappend names "v(${prefix}_[string tolower $input])"
+    }
+    foreach output [dict get $description outputs] {
+        lappend names "v(${prefix}_[string tolower $output])"
+    }
+    if {$sources} {
+        foreach input [dict get $description inputs] {
+            lappend names "i(v${prefix}_[string tolower $input])"
+        }
+    }
+    return $names
+}
+
 # Return the vectors that each result file holds, by instance
 proc ::abtrack::compare::vectors {plan} {
     set description [dict get $plan description]
     set kitDescription [dict get $plan kit_description]
-    set ideal {v(supply_ideal)}
-    foreach input [dict get $description inputs] {
-        lappend ideal "v(ideal_[string tolower $input])"
-    }
-    foreach output [dict get $description outputs] {
-        lappend ideal "v(ideal_[string tolower $output])"
-    }
-    foreach input [dict get $description inputs] {
-        lappend ideal "i(videal_[string tolower $input])"
-    }
-    lappend ideal i(vsupply_ideal)
-
-    set kit {}
-    foreach input [dict get $kitDescription inputs] {
-        lappend kit "v(kit_[string tolower $input])"
-    }
-    foreach output [dict get $kitDescription outputs] {
-        lappend kit "v(kit_[string tolower $output])"
-    }
-    foreach input [dict get $kitDescription inputs] {
-        lappend kit "i(vkit_[string tolower $input])"
-    }
-    lappend kit i(vsupply_kit)
-
-    set driven {}
-    foreach input [dict get $description inputs] {
-        lappend driven "v(driven_[string tolower $input])"
-    }
-    foreach output [dict get $description outputs] {
-        lappend driven "v(driven_[string tolower $output])"
-    }
-    lappend driven i(vsupply_driven) i(vsupply_driver)
+    set ideal [list v(supply_ideal) {*}[vector_names ideal $description 1] i(vsupply_ideal)]
+    set kit [list {*}[vector_names kit $kitDescription 1] i(vsupply_kit)]
+    set driven [list {*}[vector_names driven $description 0] i(vsupply_driven) i(vsupply_driver)]
     return [dict create ideal $ideal kit $kit driven $driven]
 }
 
