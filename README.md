@@ -246,6 +246,8 @@ benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd 
 
 The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at most 320 ps for dcvs_xor2_1 and 340 ps for dcvs_ao21_1 at tt_025C_1v80. The kit figures, the energies and the capacitances are stretch rows, which print and gate nothing. Both delay rows fail with the cells as drawn today, and stand in signoff/pending with their figures until the faster sizing and the redraw of both cells.
 
+These figures come from `make check` on the clean clone of commit 6568720 that the section on run times names.
+
 | cell | worst delay | energy, ideal inputs | energy, driven inputs | rail capacitance |
 |---|---|---|---|---|
 | dcvs_xor2_1 | 438 ps (X 434, X_N 438) | 75.0 fJ | 80.8 fJ | 3.05 to 4.75 fF |
@@ -288,17 +290,17 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, 
 
 ## Run times
 
-These times come from one clean clone of commit e692cf4, run with `time` and an empty HOME on the 8-core machine of the chip kind. The clone ran `make check`, then `make block` alone after removing build/block, then `make check` again under `taskset -c 0,1` from a clean build folder. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve and margin benches.
+These times come from one clean clone of commit 6568720, run with `time` and an empty HOME on the 8-core machine of the chip kind, with no other job running. The clone ran `make check`, then `make check` again under `taskset -c 0,1` from a clean build folder. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve, margin and compare benches. The time of `make block` alone comes from an earlier clean clone, of commit e692cf4, whose block flow is the same.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
-| `make check`, 8 cores | 226 s | 1109 s |
-| characterisation within it, 8 workers | 47 s | |
-| benches within it, 8 cores | 100 s | |
-| `make block` alone | 15 s | 15 s |
-| `taskset -c 0,1 make check`, 2 cores | 651 s | 1202 s |
-| characterisation within it, 2 workers | 109 s | |
-| benches within it, 2 cores | 451 s | |
+| `make check`, 8 cores | 291 s | 1209 s |
+| characterisation within it, 8 workers | 38 s | |
+| benches within it, 8 cores | 132 s | |
+| `taskset -c 0,1 make check`, 2 cores | 702 s | 1229 s |
+| characterisation within it, 2 workers | 126 s | |
+| benches within it, 2 cores | 424 s | |
+| `make block` alone, commit e692cf4 | 15 s | 15 s |
 
 The specification allows `make check` 60 minutes on 8 cores. The plan budgets 110 minutes under `taskset -c 0,1`, and 6 minutes for the characterisation of one library at three corners on 8 cores.
 
