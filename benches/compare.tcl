@@ -418,6 +418,27 @@ proc ::abtrack::compare::vectors {plan} {
     return [dict create ideal $ideal kit $kit driven $driven]
 }
 
+# Return the lines of one cell whose inputs are ramp sources: the sources,
+# the loads and the instance x PREFIX on supply_PREFIX, every node named
+# with the prefix
+proc ::abtrack::compare::ramped {prefix subckt description ports plan} {
+    variable load
+    set lines {}
+    set nodes {}
+    foreach input [dict get $description inputs] {
+        set node ${prefix}_[string tolower $input]
+        lappend lines [rail_source v$node $node $input $plan]
+        dict set nodes $input $node
+    }
+    foreach output [dict get $description outputs] {
+        set node ${prefix}_[string tolower $output]
+        dict set nodes $output $node
+        lappend lines "cload_$node $node 0 [format %g $load]"
+    }
+    lappend lines [instance x$prefix $subckt $ports supply_$prefix $nodes]
+    return $lines
+}
+
 # Write the deck: the header, the netlist and the three circuits
 proc ::abtrack::compare::write_deck {path header netlist plan} {
     variable load
@@ -435,33 +456,11 @@ proc ::abtrack::compare::write_deck {path header netlist plan} {
     }
     lappend lines "vhold hold 0 {vdd}"
 
-    # Add the DCVS cell on ideal rails
-    lappend lines "* $cell, ideal input pairs"
-    set nodes {}
-    foreach input [dict get $description inputs] {
-        set node ideal_[string tolower $input]
-        lappend lines [rail_source v$node $node $input $plan]
-        dict set nodes $input $node
-    }
-    foreach output [dict get $description outputs] {
-        dict set nodes $output ideal_[string tolower $output]
-        lappend lines "cload_ideal_[string tolower $output] ideal_[string tolower $output] 0 [format %g $load]"
-    }
-    lappend lines [instance xideal $cell [dict get $plan ports] supply_ideal $nodes]
-
-    # Add the kit cell on the true rails' ramps
-    lappend lines "* $kit"
-    set nodes {}
-    foreach input [dict get $kitDescription inputs] {
-        set node kit_[string tolower $input]
-        lappend lines [rail_source v$node $node $input $plan]
-        dict set nodes $input $node
-    }
-    foreach output [dict get $kitDescription outputs] {
-        dict set nodes $output kit_[string tolower $output]
-        lappend lines "cload_kit_[string tolower $output] kit_[string tolower $output] 0 [format %g $load]"
-    }
-    lappend lines [instance xkit $kit [dict get $plan kit_ports] supply_kit $nodes]
+    # Add the DCVS cell on ideal rails, and the kit cell on the true rails' ramps
+    lappend lines "* $cell, ideal input pairs" \
+        {*}[ramped ideal $cell $description [dict get $plan ports] $plan]
+    lappend lines "* $kit" \
+        {*}[ramped kit $kit $kitDescription [dict get $plan kit_ports] $plan]
 
     # Add the driven DCVS cell, each pair from a buffered copy of the cell
     lappend lines "* $cell, each input pair driven by a copy of $cell"

@@ -284,7 +284,7 @@ namespace eval ::crosscheckTest {
         return [file join $cases inv_1_excerpt.lib]
     }
 
-    # Netlist and hand estimate
+    # Netlist and first-order estimate
 
     # Read the FETs and capacitors of a subcircuit from an extracted netlist.
     # Each FET is a list of name, drain, gate, source, bulk, model, W and L in um;
@@ -351,7 +351,7 @@ namespace eval ::crosscheckTest {
         return [list $fets $capacitors]
     }
 
-    # Estimate the input capacitance of a pin by hand, and return the terms in farads:
+    # Estimate the input capacitance of a pin to first order, and return the terms in farads:
     #   oxide           epsrox eps0 / toxe * W L of each gate on the pin
     #   overlap         cgso W on the side that holds still
     #   overlap_miller  2 cgdo W on the output side, which swings against the pin
@@ -648,9 +648,9 @@ namespace eval ::crosscheckTest {
             [format %.6g [leakage $path abtrack_hd__inv_1 A]]
     } -result {2.118e-18 2.65275e-15}
 
-    # Input capacitance against a hand estimate
+    # Input capacitance against a first-order estimate
 
-    test crosscheck-3.1 {the kit's cards give the figures of the hand estimate} -body {
+    test crosscheck-3.1 {the kit's cards give the figures of the first-order estimate} -body {
         set mismatches {}
         dict for {model card} $cards {
             set bins [kit_cards [dict get $card model]]
@@ -675,8 +675,8 @@ namespace eval ::crosscheckTest {
         estimate [file join $scratch absent.spice] abtrack_hd__inv_1 A Y
     } -returnCodes error -result "[file join $scratch absent.spice]: no such netlist; signoff extract writes it"
 
-    test crosscheck-3.3 {inv_1 pin A capacitance at tt lies in the band of the hand estimate} -body {
-        say "hand estimate of $cell pin A from $netlist"
+    test crosscheck-3.3 {inv_1 pin A capacitance at tt lies in the band of the first-order estimate} -body {
+        say "first-order estimate of $cell pin A from $netlist"
         set terms [estimate $netlist $cell A Y]
         set total 0.0
         dict for {term farads} $terms {

@@ -213,10 +213,10 @@ namespace eval ::marginTest {
 
     # Scaling
 
-    # Compare the scaled copy with the case doubled by hand, word by word
+    # Compare the scaled copy with the committed case whose keepers are doubled in its text, word by word
     # and numbers to a part in 10^9, so that the case also stays a copy of
     # the extracted cell
-    test margin-3.1 {doubling matches the case with keepers doubled by hand} -body {
+    test margin-3.1 {doubling matches the committed case with doubled keepers} -body {
         set netlist [subcircuit [extractedNetlist dcvs_xor2_1]]
         set copy [lrange [scale $netlist [keepers $netlist] 2 unused] 1 end-1]
         set doubled [dict get [subcircuit [committed xor2_1_keepers_doubled.spice]] lines]

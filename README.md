@@ -108,8 +108,8 @@ The Verilog views give each arc's delay as the tt_025C_1v80 Liberty's cell_rise 
 
 | file | what it checks |
 |---|---|
-| tests/char.test | the measurement code: crossings just past each threshold, the slowest side state picked in either order, energy and charge against hand-worked numbers, and missing or garbled waveforms, logs and setups, which must fail |
-| tests/crosscheck.test | the input capacitance of inv_1 at tt_025C_1v80 against a hand estimate from its gate area, overlap and wiring, within 0.75 to 1.33 of it, and the leakage of inv_1 at two states against a separate operating-point deck, within 5% |
+| tests/char.test | the measurement code: crossings just past each threshold, the slowest side state picked in either order, energy and charge against numbers worked out from the shape of each test waveform, and missing or garbled waveforms, logs and setups, which must fail |
+| tests/crosscheck.test | the input capacitance of inv_1 at tt_025C_1v80 against a first-order estimate from its gate area, overlap and wiring, within 0.75 to 1.33 of it, and the leakage of inv_1 at two states against a separate operating-point deck, within 5% |
 | tests/specify.test | each Verilog delay against its Liberty table entry at the stated point |
 
 ### Complement rails
