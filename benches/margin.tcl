@@ -4,7 +4,7 @@
 #   tclsh benches/margin.tcl
 # It reads the cell from $SIGNOFF_NETLIST, finds its keeper pair and writes
 # one deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and holds a copy of
-# the cell for each keeper factor, with both keepers' w, ad, as, pd and ps
+# the cell for each keeper factor, with every keeper finger's w, ad, as, pd and ps
 # multiplied by the factor. Every copy runs the tour of the flip bench in one
 # ngspice process. It prints CELL_keeper_margin, the largest factor at which
 # that copy and every copy of a smaller factor still flip on every change,
@@ -103,15 +103,16 @@ proc ::abtrack::margin::device {line} {
         model [lindex $plain end] params $params]
 }
 
-# Return the names of the two keepers of a subcircuit: the pfets with one
-# side on the supply whose gates are each on the other's drain
+# Return the names of the keepers of a subcircuit: the pfets with one side
+# on the supply whose gates are each on the other keeper's drain. A keeper
+# drawn as fingers gives every finger.
 proc ::abtrack::margin::keepers {subcircuit} {
     variable supply
     set cell [dict get $subcircuit name]
 
-    # Collect pfets fed from the supply
+    # Collect pfets fed from the supply, by drain and gate
     set rail [string tolower $supply]
-    set fed {}
+    set fed [dict create]
     foreach line [dict get $subcircuit lines] {
         set found [device $line]
         if {[dict size $found] == 0 || ![string match -nocase *pfet* [dict get $found model]]} {
@@ -122,21 +123,18 @@ proc ::abtrack::margin::keepers {subcircuit} {
         }
         lassign [string tolower [dict get $found nodes]] drain gate source
         if {$source eq $rail && $drain ne $rail} {
-            lappend fed [list [dict get $found name] $drain $gate]
+            dict lappend fed [list $drain $gate] [dict get $found name]
         } elseif {$drain eq $rail && $source ne $rail} {
-            lappend fed [list [dict get $found name] $source $gate]
+            dict lappend fed [list $source $gate] [dict get $found name]
         }
     }
 
-    # Pair them
+    # Pair the node pairs that cross
     set pairs {}
-    for {set first 0} {$first < [llength $fed]} {incr first} {
-        lassign [lindex $fed $first] one oneDrain oneGate
-        foreach entry [lrange $fed [expr {$first + 1}] end] {
-            lassign $entry other otherDrain otherGate
-            if {$oneGate eq $otherDrain && $otherGate eq $oneDrain && $oneDrain ne $otherDrain} {
-                lappend pairs [list $one $other]
-            }
+    foreach key [dict keys $fed] {
+        lassign $key drain gate
+        if {$drain ne $gate && [string compare $drain $gate] < 0 && [dict exists $fed [list $gate $drain]]} {
+            lappend pairs [list {*}[dict get $fed $key] {*}[dict get $fed [list $gate $drain]]]
         }
     }
     if {[llength $pairs] == 0} {

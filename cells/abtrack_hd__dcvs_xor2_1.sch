@@ -100,7 +100,7 @@ C {devices/iopin.sym} -320 130 0 0 {name=p8 lab=VPWR}
 C {devices/opin.sym} 1180 -30 0 0 {name=p9 lab=X}
 C {devices/opin.sym} 1440 -30 0 0 {name=p10 lab=X_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -120 0 0 {name=MP1
-W=0.42
+W=0.99
 L=0.15
 nf=1
 mult=1
@@ -110,7 +110,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 200 -120 0 1 {name=l1 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 60 -120 0 0 {name=l2 sig_type=std_logic lab=nxn}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 -120 0 0 {name=MP2
-W=0.42
+W=0.99
 L=0.15
 nf=1
 mult=1
@@ -120,7 +120,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 760 -120 0 1 {name=l3 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l4 sig_type=std_logic lab=nx}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 60 0 0 {name=MN3
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -129,7 +129,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 60 0 1 {name=l5 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -120 0 0 {name=MP3
-W=0.84
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -139,7 +139,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1180 -120 0 1 {name=l6 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l7 sig_type=std_logic lab=nx}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 60 0 0 {name=MN4
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -148,7 +148,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 60 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1340 -120 0 0 {name=MP4
-W=0.84
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -158,7 +158,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1440 -120 0 1 {name=l9 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l10 sig_type=std_logic lab=nxn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MT1
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -168,7 +168,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 100 40 0 1 {name=l11 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} -40 40 0 0 {name=l12 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MT2
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -178,7 +178,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 100 140 0 1 {name=l13 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} -40 140 0 0 {name=l14 sig_type=std_logic lab=B_N}
 C {sky130_fd_pr/nfet_01v8.sym} 260 40 0 0 {name=MT3
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -188,7 +188,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 360 40 0 1 {name=l15 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 220 40 0 0 {name=l16 sig_type=std_logic lab=A_N}
 C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=MT4
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l19 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 280 90 0 1 {name=l20 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l21 sig_type=std_logic lab=nx}
 C {sky130_fd_pr/nfet_01v8.sym} 560 40 0 0 {name=MC1
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -211,7 +211,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 40 0 1 {name=l22 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 520 40 0 0 {name=l23 sig_type=std_logic lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 0 {name=MC2
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -221,7 +221,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 140 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 520 140 0 0 {name=l25 sig_type=std_logic lab=B}
 C {sky130_fd_pr/nfet_01v8.sym} 820 40 0 0 {name=MC3
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -231,7 +231,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 920 40 0 1 {name=l26 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 780 40 0 0 {name=l27 sig_type=std_logic lab=A_N}
 C {sky130_fd_pr/nfet_01v8.sym} 820 140 0 0 {name=MC4
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
