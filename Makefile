@@ -25,6 +25,10 @@ VIEWS := build/views/abtrack_hd
 HD_LEF := $(HD_NAMES:%=$(VIEWS)/lef/%.lef)
 HD_CDL := $(HD_NAMES:%=$(VIEWS)/cdl/%.cdl)
 
+# Cells that Magic scripts in cells/draw/ draw
+HD_DRAWN := $(addprefix abtrack_hd__,dcvs_xor2_1 dcvs_ao21_1)
+HD_DRAWN_MAG := $(HD_DRAWN:%=build/cells/%.mag)
+
 # Corners with Liberty, as char/abtrack_hd.tcl lists them
 HD_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 HD_LIB := $(HD_CORNERS:%=$(VIEWS)/lib/abtrack_hd__%.lib)
@@ -40,12 +44,21 @@ BLOCK := build/block/abtrack_hd
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 KIT_HD_LEF := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 
-.PHONY: all views characterise block install test original signoff check sizing clean
+.PHONY: all cells views characterise block install test original pins signoff check sizing clean
 
 # Build the views, install them in lib/ and build the routed block
 all: install block
 
-views: $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG) $(BENCH_DECKS)
+views: $(HD_DRAWN_MAG) $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG) $(BENCH_DECKS)
+
+# Draw each scripted cell with Magic
+build/cells/%.mag: cells/draw/%.tcl cells/draw/draw.tcl scripts/draw_cell.sh
+	@mkdir -p $(@D)
+	scripts/draw_cell.sh $< $@
+
+# Copy the drawn cells over the committed ones, before make install
+cells: $(HD_DRAWN_MAG)
+	cp $(HD_DRAWN_MAG) cells/
 
 $(VIEWS)/lef/%.lef: cells/%.mag scripts/write_lef.sh
 	@mkdir -p $(@D)
@@ -108,6 +121,10 @@ original:
 	done; \
 	exit $$status
 
+# Check that every input pin leaves two places for an mcon and its met1 pad
+pins:
+	$(PYTHON) scripts/check_pins.py $(addprefix lib/abtrack_hd/lef/,$(addsuffix .lef,$(filter-out $(HD_NO_DEVICE),$(HD_NAMES))))
+
 # Sign off against the committed views, which rebuilt holds equal to build/views
 signoff: views block
 	signoff run signoff/hd.toml
@@ -116,6 +133,7 @@ check: views block
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory original || status=1; \
+	$(MAKE) --no-print-directory pins || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -129,12 +129,15 @@ proc ::abtrack::margin::keepers {subcircuit} {
         }
     }
 
-    # Pair the node pairs that cross
+    # Pair the node pairs that cross, in the order the netlist lists them
     set pairs {}
+    set paired {}
     foreach key [dict keys $fed] {
         lassign $key drain gate
-        if {$drain ne $gate && [string compare $drain $gate] < 0 && [dict exists $fed [list $gate $drain]]} {
-            lappend pairs [list {*}[dict get $fed $key] {*}[dict get $fed [list $gate $drain]]]
+        set mirror [list $gate $drain]
+        if {$drain ne $gate && $key ni $paired && [dict exists $fed $mirror]} {
+            lappend pairs [list {*}[dict get $fed $key] {*}[dict get $fed $mirror]]
+            lappend paired $key $mirror
         }
     }
     if {[llength $pairs] == 0} {

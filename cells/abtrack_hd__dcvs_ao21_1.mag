@@ -3,257 +3,267 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -38 261 1418 582
+rect -38 261 1602 582
 << pwell >>
-rect 40 20 240 70
+rect 20 20 1544 176
 << scnmos >>
-rect 79 89 109 173
-rect 183 89 213 173
-rect 267 89 297 173
-rect 351 89 381 173
-rect 435 89 465 173
-rect 519 89 549 173
-rect 603 89 633 173
-rect 699 89 729 173
-rect 783 89 813 173
-rect 867 89 897 173
-rect 951 89 981 173
-rect 1047 89 1077 173
-rect 1235 89 1265 173
+rect 79 47 109 177
+rect 183 47 213 177
+rect 267 47 297 177
+rect 471 47 501 177
+rect 555 47 585 177
+rect 639 47 669 177
+rect 723 47 753 177
+rect 911 47 941 177
+rect 995 47 1025 177
+rect 1079 47 1109 177
+rect 1163 47 1193 177
+rect 1247 47 1277 177
+rect 1331 47 1361 177
+rect 1415 47 1445 177
 << scpmoshvt >>
-rect 79 329 109 497
-rect 585 413 615 497
-rect 693 413 723 497
-rect 1235 329 1265 497
+rect 79 371 109 497
+rect 174 413 204 497
+rect 258 413 288 497
+rect 342 413 372 497
+rect 426 413 456 497
+rect 1415 371 1445 497
 << ndiff >>
-rect 27 135 79 173
-rect 27 101 35 135
-rect 69 101 79 135
-rect 27 89 79 101
-rect 109 135 183 173
-rect 109 101 129 135
-rect 163 101 183 135
-rect 109 89 183 101
-rect 213 135 267 173
-rect 213 101 223 135
-rect 257 101 267 135
-rect 213 89 267 101
-rect 297 153 351 173
-rect 297 119 307 153
-rect 341 119 351 153
-rect 297 89 351 119
-rect 381 135 435 173
-rect 381 101 391 135
-rect 425 101 435 135
-rect 381 89 435 101
-rect 465 153 519 173
-rect 465 119 475 153
-rect 509 119 519 153
-rect 465 89 519 119
-rect 549 135 603 173
-rect 549 101 559 135
-rect 593 101 603 135
-rect 549 89 603 101
-rect 633 135 699 173
-rect 633 101 649 135
-rect 683 101 699 135
-rect 633 89 699 101
-rect 729 135 783 173
-rect 729 101 739 135
-rect 773 101 783 135
-rect 729 89 783 101
-rect 813 153 867 173
-rect 813 119 823 153
-rect 857 119 867 153
-rect 813 89 867 119
-rect 897 135 951 173
-rect 897 101 907 135
-rect 941 101 951 135
-rect 897 89 951 101
-rect 981 135 1047 173
-rect 981 101 997 135
-rect 1031 101 1047 135
-rect 981 89 1047 101
-rect 1077 153 1129 173
-rect 1077 119 1087 153
-rect 1121 119 1129 153
-rect 1077 89 1129 119
-rect 1183 135 1235 173
-rect 1183 101 1191 135
-rect 1225 101 1235 135
-rect 1183 89 1235 101
-rect 1265 135 1345 173
-rect 1265 101 1301 135
-rect 1335 101 1345 135
-rect 1265 89 1345 101
+rect 27 137 79 177
+rect 27 103 35 137
+rect 69 103 79 137
+rect 27 47 79 103
+rect 109 137 183 177
+rect 109 103 129 137
+rect 163 103 183 137
+rect 109 47 183 103
+rect 213 137 267 177
+rect 213 103 223 137
+rect 257 103 267 137
+rect 213 47 267 103
+rect 297 89 365 177
+rect 297 55 313 89
+rect 347 55 365 89
+rect 297 47 365 55
+rect 419 137 471 177
+rect 419 103 427 137
+rect 461 103 471 137
+rect 419 47 471 103
+rect 501 153 555 177
+rect 501 119 511 153
+rect 545 119 555 153
+rect 501 47 555 119
+rect 585 137 639 177
+rect 585 103 595 137
+rect 629 103 639 137
+rect 585 47 639 103
+rect 669 153 723 177
+rect 669 119 679 153
+rect 713 119 723 153
+rect 669 47 723 119
+rect 753 137 805 177
+rect 753 103 763 137
+rect 797 103 805 137
+rect 753 47 805 103
+rect 859 137 911 177
+rect 859 103 867 137
+rect 901 103 911 137
+rect 859 47 911 103
+rect 941 137 995 177
+rect 941 103 951 137
+rect 985 103 995 137
+rect 941 47 995 103
+rect 1025 153 1079 177
+rect 1025 119 1035 153
+rect 1069 119 1079 153
+rect 1025 47 1079 119
+rect 1109 137 1163 177
+rect 1109 103 1119 137
+rect 1153 103 1163 137
+rect 1109 47 1163 103
+rect 1193 137 1247 177
+rect 1193 103 1203 137
+rect 1237 103 1247 137
+rect 1193 47 1247 103
+rect 1277 153 1331 177
+rect 1277 119 1287 153
+rect 1321 119 1331 153
+rect 1277 47 1331 119
+rect 1361 137 1415 177
+rect 1361 103 1371 137
+rect 1405 103 1415 137
+rect 1361 47 1415 103
+rect 1445 137 1509 177
+rect 1445 103 1463 137
+rect 1497 103 1509 137
+rect 1445 47 1509 103
 << pdiff >>
-rect 27 447 79 497
-rect 27 413 35 447
-rect 69 413 79 447
-rect 27 379 79 413
-rect 27 345 35 379
-rect 69 345 79 379
-rect 27 329 79 345
-rect 109 447 163 497
-rect 109 413 119 447
-rect 153 413 163 447
-rect 507 483 585 497
-rect 507 449 515 483
-rect 549 449 585 483
-rect 507 413 585 449
-rect 615 483 693 497
-rect 615 449 637 483
-rect 671 449 693 483
-rect 615 413 693 449
-rect 723 483 801 497
-rect 723 449 751 483
-rect 785 449 801 483
-rect 723 413 801 449
-rect 1181 447 1235 497
-rect 1181 413 1191 447
-rect 1225 413 1235 447
-rect 109 379 163 413
-rect 109 345 119 379
-rect 153 345 163 379
-rect 1181 379 1235 413
-rect 109 329 163 345
-rect 1181 345 1191 379
-rect 1225 345 1235 379
-rect 1181 329 1235 345
-rect 1265 447 1345 497
-rect 1265 413 1301 447
-rect 1335 413 1345 447
-rect 1265 379 1345 413
-rect 1265 345 1301 379
-rect 1335 345 1345 379
-rect 1265 329 1345 345
+rect 27 485 79 497
+rect 27 451 35 485
+rect 69 451 79 485
+rect 27 417 79 451
+rect 27 383 35 417
+rect 69 383 79 417
+rect 27 371 79 383
+rect 109 462 174 497
+rect 109 428 124 462
+rect 158 428 174 462
+rect 109 413 174 428
+rect 204 462 258 497
+rect 204 428 214 462
+rect 248 428 258 462
+rect 204 413 258 428
+rect 288 462 342 497
+rect 288 428 298 462
+rect 332 428 342 462
+rect 288 413 342 428
+rect 372 462 426 497
+rect 372 428 382 462
+rect 416 428 426 462
+rect 372 413 426 428
+rect 456 462 508 497
+rect 456 428 466 462
+rect 500 428 508 462
+rect 456 413 508 428
+rect 1363 485 1415 497
+rect 1363 451 1371 485
+rect 1405 451 1415 485
+rect 1363 417 1415 451
+rect 109 371 159 413
+rect 1363 383 1371 417
+rect 1405 383 1415 417
+rect 1363 371 1415 383
+rect 1445 485 1509 497
+rect 1445 451 1463 485
+rect 1497 451 1509 485
+rect 1445 417 1509 451
+rect 1445 383 1463 417
+rect 1497 383 1509 417
+rect 1445 371 1509 383
 << ndiffc >>
-rect 35 101 69 135
-rect 129 101 163 135
-rect 223 101 257 135
-rect 307 119 341 153
-rect 391 101 425 135
-rect 475 119 509 153
-rect 559 101 593 135
-rect 649 101 683 135
-rect 739 101 773 135
-rect 823 119 857 153
-rect 907 101 941 135
-rect 997 101 1031 135
-rect 1087 119 1121 153
-rect 1191 101 1225 135
-rect 1301 101 1335 135
+rect 35 103 69 137
+rect 129 103 163 137
+rect 223 103 257 137
+rect 313 55 347 89
+rect 427 103 461 137
+rect 511 119 545 153
+rect 595 103 629 137
+rect 679 119 713 153
+rect 763 103 797 137
+rect 867 103 901 137
+rect 951 103 985 137
+rect 1035 119 1069 153
+rect 1119 103 1153 137
+rect 1203 103 1237 137
+rect 1287 119 1321 153
+rect 1371 103 1405 137
+rect 1463 103 1497 137
 << pdiffc >>
-rect 35 413 69 447
-rect 35 345 69 379
-rect 119 413 153 447
-rect 515 449 549 483
-rect 637 449 671 483
-rect 751 449 785 483
-rect 1191 413 1225 447
-rect 119 345 153 379
-rect 1191 345 1225 379
-rect 1301 413 1335 447
-rect 1301 345 1335 379
+rect 35 451 69 485
+rect 35 383 69 417
+rect 124 428 158 462
+rect 214 428 248 462
+rect 298 428 332 462
+rect 382 428 416 462
+rect 466 428 500 462
+rect 1371 451 1405 485
+rect 1371 383 1405 417
+rect 1463 451 1497 485
+rect 1463 383 1497 417
 << poly >>
 rect 79 497 109 523
-rect 585 497 615 523
-rect 693 497 723 523
-rect 1235 497 1265 523
-rect 585 357 615 413
-rect 693 357 723 413
-rect 567 347 633 357
-rect 79 261 109 329
-rect 291 317 357 327
-rect 291 283 307 317
-rect 341 283 357 317
-rect 75 245 129 261
-rect 75 211 85 245
-rect 119 211 129 245
-rect 75 195 129 211
-rect 171 245 225 261
-rect 171 211 181 245
-rect 215 211 225 245
-rect 291 236 357 283
-rect 459 317 525 327
-rect 459 283 475 317
-rect 509 283 525 317
-rect 567 313 583 347
-rect 617 313 633 347
-rect 567 303 633 313
-rect 675 347 741 357
-rect 675 313 691 347
-rect 725 313 741 347
-rect 675 303 741 313
-rect 807 317 873 327
-rect 459 236 525 283
-rect 807 283 823 317
-rect 857 283 873 317
-rect 591 245 645 261
-rect 171 195 225 211
-rect 79 173 109 195
-rect 183 173 213 195
-rect 267 188 381 236
-rect 267 173 297 188
-rect 351 173 381 188
-rect 435 188 549 236
-rect 591 211 601 245
-rect 635 211 645 245
-rect 591 195 645 211
-rect 687 245 741 261
-rect 687 211 697 245
-rect 731 211 741 245
-rect 807 236 873 283
-rect 1235 261 1265 329
-rect 939 245 993 261
-rect 687 195 741 211
-rect 435 173 465 188
-rect 519 173 549 188
-rect 603 173 633 195
-rect 699 173 729 195
-rect 783 188 897 236
-rect 939 211 949 245
-rect 983 211 993 245
-rect 939 195 993 211
-rect 1035 245 1089 261
-rect 1035 211 1045 245
-rect 1079 211 1089 245
-rect 1035 195 1089 211
-rect 1223 245 1277 261
-rect 1223 211 1233 245
-rect 1267 211 1277 245
-rect 1223 195 1277 211
-rect 783 173 813 188
-rect 867 173 897 188
-rect 951 173 981 195
-rect 1047 173 1077 195
-rect 1235 173 1265 195
-rect 79 63 109 89
-rect 183 63 213 89
-rect 267 63 297 89
-rect 351 63 381 89
-rect 435 63 465 89
-rect 519 63 549 89
-rect 603 63 633 89
-rect 699 63 729 89
-rect 783 63 813 89
-rect 867 63 897 89
-rect 951 63 981 89
-rect 1047 63 1077 89
-rect 1235 63 1265 89
+rect 174 497 204 523
+rect 258 497 288 523
+rect 342 497 372 523
+rect 426 497 456 523
+rect 1415 497 1445 523
+rect 79 352 109 371
+rect 174 352 204 413
+rect 258 352 288 413
+rect 79 322 288 352
+rect 342 361 372 413
+rect 426 361 456 413
+rect 342 351 456 361
+rect 79 265 109 322
+rect 342 317 382 351
+rect 416 317 456 351
+rect 342 307 456 317
+rect 1415 265 1445 371
+rect 75 249 129 265
+rect 75 215 85 249
+rect 119 215 129 249
+rect 75 199 129 215
+rect 183 249 297 265
+rect 183 215 223 249
+rect 257 215 297 249
+rect 183 199 297 215
+rect 79 177 109 199
+rect 183 177 213 199
+rect 267 177 297 199
+rect 471 249 585 265
+rect 471 215 511 249
+rect 545 215 585 249
+rect 471 199 585 215
+rect 471 177 501 199
+rect 555 177 585 199
+rect 639 249 753 265
+rect 639 215 679 249
+rect 713 215 753 249
+rect 639 199 753 215
+rect 899 249 953 265
+rect 899 215 909 249
+rect 943 215 953 249
+rect 899 199 953 215
+rect 995 249 1109 265
+rect 995 215 1035 249
+rect 1069 215 1109 249
+rect 995 199 1109 215
+rect 1151 249 1205 265
+rect 1151 215 1161 249
+rect 1195 215 1205 249
+rect 1151 199 1205 215
+rect 1247 249 1361 265
+rect 1247 215 1287 249
+rect 1321 215 1361 249
+rect 1247 199 1361 215
+rect 1403 249 1457 265
+rect 1403 215 1413 249
+rect 1447 215 1457 249
+rect 1403 199 1457 215
+rect 639 177 669 199
+rect 723 177 753 199
+rect 911 177 941 199
+rect 995 177 1025 199
+rect 1079 177 1109 199
+rect 1163 177 1193 199
+rect 1247 177 1277 199
+rect 1331 177 1361 199
+rect 1415 177 1445 199
+rect 79 21 109 47
+rect 183 21 213 47
+rect 267 21 297 47
+rect 471 21 501 47
+rect 555 21 585 47
+rect 639 21 669 47
+rect 723 21 753 47
+rect 911 21 941 47
+rect 995 21 1025 47
+rect 1079 21 1109 47
+rect 1163 21 1193 47
+rect 1247 21 1277 47
+rect 1331 21 1361 47
+rect 1415 21 1445 47
 << polycont >>
-rect 307 283 341 317
-rect 85 211 119 245
-rect 181 211 215 245
-rect 475 283 509 317
-rect 583 313 617 347
-rect 691 313 725 347
-rect 823 283 857 317
-rect 601 211 635 245
-rect 697 211 731 245
-rect 949 211 983 245
-rect 1045 211 1079 245
-rect 1233 211 1267 245
+rect 382 317 416 351
+rect 85 215 119 249
+rect 223 215 257 249
+rect 511 215 545 249
+rect 679 215 713 249
+rect 909 215 943 249
+rect 1035 215 1069 249
+rect 1161 215 1195 249
+rect 1287 215 1321 249
+rect 1413 215 1447 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -270,91 +280,107 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1317 561
-rect 1351 527 1380 561
-rect 17 447 69 463
-rect 17 413 35 447
-rect 17 379 69 413
-rect 17 345 35 379
-rect 17 329 69 345
-rect 119 447 153 527
-rect 637 483 671 527
-rect 499 449 515 483
-rect 549 449 565 483
-rect 621 449 637 483
-rect 671 449 687 483
-rect 735 449 751 483
-rect 785 449 801 483
-rect 751 415 785 449
-rect 1191 447 1225 527
-rect 119 379 153 413
-rect 119 329 153 345
-rect 583 381 777 415
-rect 583 347 617 381
-rect 1191 379 1225 413
-rect 17 151 51 329
-rect 291 283 307 317
-rect 341 283 357 317
-rect 459 283 475 317
-rect 509 283 525 317
-rect 675 313 691 347
-rect 725 313 741 347
-rect 1191 329 1225 345
-rect 1301 447 1353 463
-rect 1335 413 1353 447
-rect 1301 379 1353 413
-rect 1335 345 1353 379
-rect 1301 329 1353 345
-rect 583 297 617 313
-rect 807 283 823 317
-rect 857 283 873 317
-rect 85 245 119 261
-rect 601 245 635 261
-rect 1045 245 1079 261
-rect 165 211 181 245
-rect 215 211 601 245
-rect 681 211 697 245
-rect 731 211 949 245
-rect 983 211 999 245
-rect 85 195 119 211
-rect 601 195 635 211
-rect 1045 195 1079 211
-rect 1233 245 1267 261
-rect 1233 195 1267 211
-rect 17 135 69 151
-rect 17 101 35 135
-rect 17 85 69 101
-rect 129 135 163 151
-rect 129 17 163 101
-rect 223 135 257 151
-rect 291 119 307 153
-rect 341 119 357 153
-rect 391 135 425 151
-rect 223 85 257 101
-rect 459 119 475 153
-rect 509 119 525 153
-rect 559 135 593 151
-rect 391 85 425 101
-rect 559 85 593 101
-rect 223 51 593 85
-rect 649 135 683 151
-rect 649 17 683 101
-rect 739 135 773 151
-rect 807 119 823 153
-rect 857 119 873 153
-rect 907 135 941 151
-rect 739 85 773 101
-rect 907 85 941 101
-rect 739 51 941 85
-rect 997 135 1031 151
-rect 1071 119 1087 153
-rect 1121 119 1137 153
-rect 1319 151 1353 329
-rect 1191 135 1225 151
-rect 997 17 1031 101
-rect 1191 17 1225 101
-rect 1301 135 1353 151
-rect 1335 101 1353 135
-rect 1301 85 1353 101
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1564 561
+rect 17 451 35 485
+rect 69 451 85 485
+rect 17 417 85 451
+rect 17 383 35 417
+rect 69 383 85 417
+rect 124 462 158 527
+rect 124 412 158 428
+rect 214 462 248 478
+rect 17 153 51 383
+rect 214 375 248 428
+rect 298 462 332 527
+rect 298 412 332 428
+rect 382 462 416 478
+rect 382 412 416 428
+rect 466 462 500 527
+rect 466 412 500 428
+rect 1371 485 1405 527
+rect 1371 417 1405 451
+rect 1447 451 1463 485
+rect 1497 451 1519 485
+rect 1447 417 1519 451
+rect 1447 383 1463 417
+rect 1497 383 1519 417
+rect 214 341 250 375
+rect 284 351 416 375
+rect 1371 367 1405 383
+rect 284 341 382 351
+rect 214 335 382 341
+rect 382 301 416 317
+rect 85 249 119 265
+rect 85 199 119 215
+rect 183 249 297 265
+rect 183 215 223 249
+rect 257 215 297 249
+rect 183 199 297 215
+rect 471 249 585 265
+rect 471 215 511 249
+rect 545 215 585 249
+rect 471 199 585 215
+rect 639 249 753 265
+rect 639 215 679 249
+rect 713 215 753 249
+rect 639 199 753 215
+rect 909 249 943 301
+rect 995 267 1109 301
+rect 1035 249 1069 267
+rect 1035 199 1069 215
+rect 1161 249 1195 301
+rect 1247 249 1361 265
+rect 1247 215 1287 249
+rect 1321 215 1361 249
+rect 1247 199 1361 215
+rect 1413 249 1447 265
+rect 1413 199 1447 215
+rect 17 137 69 153
+rect 17 103 35 137
+rect 17 87 69 103
+rect 129 137 163 153
+rect 129 17 163 103
+rect 223 137 461 157
+rect 257 123 427 137
+rect 223 87 257 103
+rect 495 153 561 157
+rect 495 119 511 153
+rect 545 119 561 153
+rect 595 137 629 157
+rect 297 55 313 89
+rect 347 55 363 89
+rect 427 85 461 103
+rect 663 153 729 157
+rect 663 119 679 153
+rect 713 119 729 153
+rect 763 137 797 157
+rect 595 85 629 103
+rect 763 85 797 103
+rect 313 17 347 55
+rect 427 51 797 85
+rect 867 137 901 153
+rect 867 17 901 103
+rect 951 137 985 157
+rect 1019 153 1085 157
+rect 1019 119 1035 153
+rect 1069 119 1085 153
+rect 1119 137 1153 157
+rect 1271 153 1337 157
+rect 1485 153 1519 383
+rect 951 85 985 103
+rect 1119 85 1153 103
+rect 951 51 1153 85
+rect 1203 137 1237 153
+rect 1271 119 1287 153
+rect 1321 119 1337 153
+rect 1371 137 1405 153
+rect 1203 17 1237 103
+rect 1371 17 1405 103
+rect 1463 137 1519 153
+rect 1497 103 1519 137
+rect 1463 87 1519 103
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -370,7 +396,9 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
-rect 1351 -17 1380 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -387,16 +415,20 @@ rect 1041 527 1075 561
 rect 1133 527 1167 561
 rect 1225 527 1259 561
 rect 1317 527 1351 561
-rect 515 449 549 462
-rect 515 428 549 449
-rect 777 381 811 415
-rect 691 313 725 347
-rect 85 211 119 245
-rect 1233 211 1267 245
-rect 307 119 341 153
-rect 475 119 509 153
-rect 823 119 857 153
-rect 1087 119 1121 153
+rect 1409 527 1443 561
+rect 1501 527 1535 561
+rect 382 428 416 462
+rect 250 341 284 375
+rect 85 215 119 249
+rect 909 215 943 227
+rect 909 193 943 215
+rect 1161 215 1195 227
+rect 1161 193 1195 215
+rect 1413 215 1447 249
+rect 511 119 545 153
+rect 679 119 713 153
+rect 1035 119 1069 153
+rect 1287 119 1321 153
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -412,8 +444,10 @@ rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 rect 1225 -17 1259 17
 rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
 << metal1 >>
-rect 0 561 1380 592
+rect 0 561 1564 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -429,40 +463,42 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1225 561
 rect 1259 527 1317 561
-rect 1351 527 1380 561
-rect 0 496 1380 527
-rect 384 462 737 468
-rect 384 428 515 462
-rect 549 428 737 462
-rect 384 422 737 428
-rect 79 245 125 257
-rect 79 211 85 245
-rect 119 211 125 245
-rect 79 159 125 211
-rect 384 159 430 422
-rect 679 347 737 422
-rect 765 415 1273 421
-rect 765 381 777 415
-rect 811 381 1273 415
-rect 765 375 1273 381
-rect 679 313 691 347
-rect 725 313 737 347
-rect 679 307 737 313
-rect 1227 245 1273 375
-rect 1227 211 1233 245
-rect 1267 211 1273 245
-rect 1227 159 1273 211
-rect 79 153 521 159
-rect 79 119 307 153
-rect 341 119 475 153
-rect 509 119 521 153
-rect 79 113 521 119
-rect 811 153 1273 159
-rect 811 119 823 153
-rect 857 119 1087 153
-rect 1121 119 1273 153
-rect 811 113 1273 119
-rect 0 17 1380 48
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1564 561
+rect 0 496 1564 527
+rect 79 462 428 468
+rect 79 428 382 462
+rect 416 428 428 462
+rect 79 422 428 428
+rect 79 249 125 422
+rect 238 375 1453 381
+rect 238 341 250 375
+rect 284 341 1453 375
+rect 238 335 1453 341
+rect 79 215 85 249
+rect 119 215 125 249
+rect 1407 249 1453 335
+rect 79 159 125 215
+rect 897 227 1207 233
+rect 897 193 909 227
+rect 943 193 1161 227
+rect 1195 193 1207 227
+rect 897 187 1207 193
+rect 1407 215 1413 249
+rect 1447 215 1453 249
+rect 1407 159 1453 215
+rect 79 153 725 159
+rect 79 119 511 153
+rect 545 119 679 153
+rect 713 119 725 153
+rect 79 113 725 119
+rect 1023 153 1453 159
+rect 1023 119 1035 153
+rect 1069 119 1287 153
+rect 1321 119 1453 153
+rect 1023 113 1453 119
+rect 0 17 1564 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -478,44 +514,48 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
-rect 1351 -17 1380 17
-rect 0 -48 1380 -17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 -48 1564 -17
 << labels >>
-flabel locali s 823 283 857 317 0 FreeSans 200 0 0 0 A1
+flabel locali s 999 267 1033 301 0 FreeSans 200 0 0 0 A1
 port 1 nsew signal input
-flabel locali s 307 283 341 317 0 FreeSans 200 0 0 0 A1_N
+flabel locali s 475 215 509 249 0 FreeSans 200 0 0 0 A1_N
 port 2 nsew signal input
-flabel locali s 865 211 899 245 0 FreeSans 200 0 0 0 A2
+flabel locali s 909 267 943 301 0 FreeSans 200 0 0 0 A2
 port 3 nsew signal input
-flabel locali s 475 283 509 317 0 FreeSans 200 0 0 0 A2_N
+flabel locali s 1161 267 1195 301 0 FreeSans 200 0 0 0 A2
+port 3 nsew signal input
+flabel locali s 643 215 677 249 0 FreeSans 200 0 0 0 A2_N
 port 4 nsew signal input
-flabel locali s 1045 211 1079 245 0 FreeSans 200 0 0 0 B1
+flabel locali s 1251 215 1285 249 0 FreeSans 200 0 0 0 B1
 port 5 nsew signal input
-flabel locali s 223 211 257 245 0 FreeSans 200 0 0 0 B1_N
+flabel locali s 187 215 221 249 0 FreeSans 200 0 0 0 B1_N
 port 6 nsew signal input
-flabel metal1 s 0 -48 1380 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 1564 48 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment
-flabel pwell s 100 20 170 60 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 100 60 170 100 0 FreeSans 200 0 0 0 VNB
 port 8 nsew ground bidirectional
-flabel nwell s 200 500 270 560 0 FreeSans 200 0 0 0 VPB
+flabel nwell s 100 300 170 340 0 FreeSans 200 0 0 0 VPB
 port 9 nsew power bidirectional
-flabel metal1 s 0 496 1380 592 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 496 1564 592 0 FreeSans 200 0 0 0 VPWR
 port 10 nsew power bidirectional abutment
-flabel locali s 1319 351 1353 385 0 FreeSans 200 0 0 0 X
+flabel locali s 1485 250 1519 284 0 FreeSans 200 0 0 0 X
 port 11 nsew signal output
-flabel locali s 17 351 51 385 0 FreeSans 200 0 0 0 X_N
+flabel locali s 17 250 51 284 0 FreeSans 200 0 0 0 X_N
 port 12 nsew signal output
-rlabel locali s 823 119 857 153 0 nx
-rlabel locali s 307 119 341 153 0 nxn
-rlabel locali s 739 101 773 135 0 t1
-rlabel locali s 223 101 257 135 0 c1
+rlabel locali s 300 341 340 375 0 nx
+rlabel locali s 495 123 511 153 0 nxn
+rlabel locali s 985 51 1115 85 0 t1
+rlabel locali s 461 51 595 85 0 c1
 << properties >>
-string FIXED_BBOX 0 0 1380 544
+string FIXED_BBOX 0 0 1564 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
-string MASKHINTS_HVTP 0 250 1380 544
-string MASKHINTS_NPC 280 269 890 367 0 195 1380 269
-string MASKHINTS_NSDM 0 -38 1380 203
-string MASKHINTS_PSDM 0 369 1380 582 0 271 250 369 1130 271 1380 369
+string MASKHINTS_HVTP 0 250 1564 544
+string MASKHINTS_NPC 362 269 436 371 0 195 1564 269
+string MASKHINTS_NSDM 0 -38 1564 203
+string MASKHINTS_PSDM 0 271 1564 582
 << end >>

@@ -95,7 +95,7 @@ C {devices/iopin.sym} -320 130 0 0 {name=p10 lab=VPWR}
 C {devices/opin.sym} 1180 -30 0 0 {name=p11 lab=X}
 C {devices/opin.sym} 1440 -30 0 0 {name=p12 lab=X_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -120 0 0 {name=MP1
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -105,7 +105,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 200 -120 0 1 {name=l1 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 60 -120 0 0 {name=l2 sig_type=std_logic lab=nxn}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 -120 0 0 {name=MP2
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -115,7 +115,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 760 -120 0 1 {name=l3 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l4 sig_type=std_logic lab=nx}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 60 0 0 {name=MN3
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -124,7 +124,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 60 0 1 {name=l5 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -120 0 0 {name=MP3
-W=0.84
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -134,7 +134,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1180 -120 0 1 {name=l6 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l7 sig_type=std_logic lab=nx}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 60 0 0 {name=MN4
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -143,7 +143,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 60 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1340 -120 0 0 {name=MP4
-W=0.84
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -153,7 +153,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1440 -120 0 1 {name=l9 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l10 sig_type=std_logic lab=nxn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MT1
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -163,7 +163,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 100 40 0 1 {name=l11 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} -40 40 0 0 {name=l12 sig_type=std_logic lab=A1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MT2
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -173,7 +173,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 100 140 0 1 {name=l13 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} -40 140 0 0 {name=l14 sig_type=std_logic lab=A2}
 C {sky130_fd_pr/nfet_01v8.sym} 260 40 0 0 {name=MT3
-W=0.42
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 220 40 0 0 {name=l16 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l17 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l18 sig_type=std_logic lab=nx}
 C {sky130_fd_pr/nfet_01v8.sym} 560 40 0 0 {name=MC1
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -195,7 +195,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 40 0 1 {name=l19 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 520 40 0 0 {name=l20 sig_type=std_logic lab=A1_N}
 C {sky130_fd_pr/nfet_01v8.sym} 820 40 0 0 {name=MC2
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1
@@ -205,7 +205,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 920 40 0 1 {name=l21 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 780 40 0 0 {name=l22 sig_type=std_logic lab=A2_N}
 C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 0 {name=MC3
-W=0.84
+W=1.30
 L=0.15
 nf=1
 mult=1

@@ -37,7 +37,7 @@ rect 0 -17 276 17
 rect 70 17 104 135
 rect 0 527 276 561
 rect 70 333 104 527
-rect 47 199 81 265
+rect 17 199 132 265
 rect 166 69 200 467
 << viali >>
 rect 29 -17 63 17

@@ -13,7 +13,7 @@
 # redrawn cell will differ from them somewhat.
 
 namespace eval ::abtrack::sizing {
-    namespace export classify resize merge map_size retarget fingers row_slack extra_sites
+    namespace export classify resize merge map_size retarget fingers row_slack extra_sites role_widths role_factors
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable script [file normalize [info script]]
@@ -62,12 +62,15 @@ namespace eval ::abtrack::sizing {
 
     variable cells {abtrack_hd__dcvs_xor2_1 abtrack_hd__dcvs_ao21_1}
 
-    # Candidates as factors on the drawn widths of each role, with the
-    # keeper's model where it changes. A factor of 1.547619 takes a 0.42 um
-    # nfet finger to 0.65 um, the height of the nfet band, and 2.380952 takes
-    # the 0.42 um keeper to 1.0 um, the height of the pfet band.
+    # Candidates as factors on the widths of commit 4adaa61, where the study
+    # began, with the keeper's model where it changes. drawn keeps the cells
+    # as they are drawn now, and reference takes every role back to commit
+    # 4adaa61. A factor of 1.547619 takes a 0.42 um nfet finger to 0.65 um,
+    # the height of the nfet band, and 2.380952 takes the 0.42 um keeper to
+    # 1.0 um, the height of the pfet band.
     variable candidates {
-        drawn                    {keeper 1 model {} output_nfet 1 tree 1}
+        drawn                    {}
+        reference                {keeper 1 model {} output_nfet 1 tree 1}
         k084_n084_t063           {keeper 2 model {} output_nfet 2 tree 1.5}
         k063_n063_t063           {keeper 1.5 model {} output_nfet 1.5 tree 1.5}
         k063_n084_t063           {keeper 1.5 model {} output_nfet 2 tree 1.5}
@@ -81,6 +84,13 @@ namespace eval ::abtrack::sizing {
         k100_n065_t065_p063      {keeper 2.380952 model {} output_nfet 1.547619 tree 1.547619 output_pfet 0.75}
         k084_n065_t065_p063_b084 {keeper 2 model {} output_nfet 1.547619 tree 1.547619 output_pfet 0.75 lone_tree 2}
         svt063_n065_t065_b084    {keeper 1.5 model sky130_fd_pr__pfet_01v8 output_nfet 1.547619 tree 1.547619 lone_tree 2}
+    }
+
+    # Total width of each device by role in commit 4adaa61, to which the
+    # candidates' factors apply
+    variable reference {
+        abtrack_hd__dcvs_xor2_1 {keeper 0.42 tree 0.84 output_nfet 0.42 output_pfet 0.84}
+        abtrack_hd__dcvs_ao21_1 {keeper 0.42 tree 0.84 lone_tree 0.42 output_nfet 0.42 output_pfet 0.84}
     }
 
     # Bounds of a recommended size
@@ -317,6 +327,58 @@ proc ::abtrack::sizing::resize {subcircuit roles factors {keeperModel ""}} {
         dict set subcircuit lines $lines
     }
     return $subcircuit
+}
+
+# Return the total width of each role's devices, which must agree within
+# a role. A keeper is one side of the cross-coupled pair.
+proc ::abtrack::sizing::role_widths {subcircuit roles} {
+    set cell [dict get $subcircuit name]
+    set lone [lone_trees $subcircuit $roles]
+    set result {}
+    foreach device [merge $subcircuit] {
+        set first [lindex [dict get $device members] 0]
+        set role [expr {$first in $lone ? "lone_tree" : [dict get $roles $first]}]
+        set width [dict get $device params w]
+        if {[dict exists $result $role] && abs([dict get $result $role] - $width) > 1e-6} {
+            error "$cell: the $role devices are [dict get $result $role] and $width um wide, where the study needs one width"
+        }
+        dict set result $role $width
+    }
+    return $result
+}
+
+# Return the factors on the drawn widths that give a candidate's sizes: the
+# width of commit 4adaa61 times the candidate's factor. A role that the
+# candidate leaves out takes factor 1, and the lone tree takes the tree's
+# factor unless the candidate gives its own.
+proc ::abtrack::sizing::role_factors {subcircuit roles candidate} {
+    variable reference
+    variable role_names
+    set cell [dict get $subcircuit name]
+    if {![dict exists $reference $cell]} {
+        error "$cell has no widths of commit 4adaa61"
+    }
+    set widths [role_widths $subcircuit $roles]
+    set wanted [dict merge {keeper 1 tree 1 output_nfet 1 output_pfet 1} \
+        [dict filter $candidate key keeper tree lone_tree output_nfet output_pfet]]
+    if {![dict exists $wanted lone_tree]} {
+        dict set wanted lone_tree [dict get $wanted tree]
+    }
+    set result {}
+    foreach role [linsert $role_names 2 lone_tree] {
+        if {![dict exists $widths $role]} {
+            continue
+        }
+        if {![dict exists $reference $cell $role]} {
+            error "$cell has no $role width of commit 4adaa61"
+        }
+        set factor [dict get $wanted $role]
+        if {![string is double -strict $factor] || !($factor > 0) || $factor == Inf} {
+            error "factor '$factor' of $role is not a number above zero"
+        }
+        dict set result $role [expr {[dict get $reference $cell $role] * $factor / [dict get $widths $role]}]
+    }
+    return $result
 }
 
 # Return a device dict's netlist line
@@ -900,8 +962,13 @@ proc ::abtrack::sizing::main {arguments} {
         set roles [classify $drawn [dict get $description inputs] [dict get $description outputs]]
         foreach name $chosen {
             set candidate [dict get $candidates $name]
-            set factors [dict filter $candidate key keeper tree lone_tree output_nfet output_pfet]
-            set resized [resize $drawn $roles $factors [dict get $candidate model]]
+            set model [expr {[dict exists $candidate model] ? [dict get $candidate model] : ""}]
+            if {[dict size $candidate] == 0} {
+                set resized $drawn
+            } else {
+                set resized [resize $drawn $roles [role_factors $drawn $roles $candidate] $model]
+            }
+            dict set layout $name $cell widths [role_widths $resized $roles]
             dict set layout $name $cell [extra_sites $drawn $resized \
                 [file join $root cells $cell.mag] $template]
             set marked $roles
@@ -1067,7 +1134,7 @@ proc ::abtrack::sizing::ranking {results layout chosen cell} {
         set verdict [judge $results $layout $name $cell]
         if {[dict get $verdict meets]} {
             lappend passing [list $name [dict get $verdict sites] \
-                [expr {[dict get $candidates $name model] eq "" ? 0 : 1}] \
+                [expr {[keeper_model $name] eq "" ? 0 : 1}] \
                 [expr {-min([dict get $verdict source], [dict get $verdict target])}] [dict get $verdict arcs]]
         }
     }
@@ -1139,7 +1206,7 @@ proc ::abtrack::sizing::write_summary {path chosen results layout seconds ran} {
     variable least_margin
     set lines [list "# DCVS resize study" "" \
         "Written by studies/sizing.tcl, which ran $ran of the [run_count $results] runs in [format %.0f $seconds] s of wall time; the runs took [format %.0f [run_seconds $results]] s in their workers. Every pair of figures is dcvs_xor2_1, dcvs_ao21_1." "" \
-        "- Sizes are the drawn width times the candidate's factor. The keeper is one of the cross-coupled pfets, the output nfet and pfet those of each output inverter (the pfet's total, 0.84 um as drawn), the tree finger each drawn 0.42 um finger of a tree nfet, and the lone tree the tree nfet alone in its path (B1 of dcvs_ao21_1, one 0.42 um finger as drawn)." \
+        "- Sizes are the total width of each device in commit 4adaa61, where the study began, times the candidate's factor, and drawn keeps the cells as they are drawn now. The keeper is one side of the cross-coupled pair, the output nfet and pfet those of each output inverter, the tree finger one of the two fingers of each tree nfet, and the lone tree the tree nfet alone in its path (B1 of dcvs_ao21_1). A size that differs between the cells is given for both." \
         "- Delays are the worst 50% delay at tt, 1.8 V and 25 C, with 0.2 ns 20-80% input ramps and 10 fF on each output: arcs over the changes of one input pair, as the arcs and the compare bench take them, and all over every ordered change of the bench's tour, where two or three pairs may switch at once." \
         "- Energy is the mean supply energy of a step in which the outputs switch, the 10 fF load's charge included." \
         "- Leakage is the least and greatest over the legal states, with gmin at 1e-15, in pW." \
@@ -1151,7 +1218,7 @@ proc ::abtrack::sizing::write_summary {path chosen results layout seconds ran} {
     lappend lines "| candidate | keeper | output nfet | output pfet | tree finger | lone tree | extra sites | worst, arcs | worst, all | energy, fJ | leakage, pW | source margin | target margin |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach name $chosen {
-        set sizes [sizes $name]
+        set sizes [sizes $name $layout]
         set row [list $name]
         foreach key {keeper output_nfet output_pfet tree lone_tree} {
             lappend row [dict get $sizes $key]
@@ -1266,18 +1333,41 @@ proc ::abtrack::sizing::timing {results name cell library figure} {
     return [dict get $results $name $cell $library timing [dict get $libraries $library timing] $figure]
 }
 
-# Return a candidate's sizes in um
-proc ::abtrack::sizing::sizes {name} {
+# Return a candidate's keeper model, empty for the drawn one
+proc ::abtrack::sizing::keeper_model {name} {
     variable candidates
     set candidate [dict get $candidates $name]
-    set factors [dict merge {output_nfet 1 output_pfet 1 tree 1} $candidate]
-    if {![dict exists $factors lone_tree]} {
-        dict set factors lone_tree [dict get $factors tree]
-    }
-    set type [expr {[dict get $candidate model] eq "" ? "hvt" : [regsub {^sky130_fd_pr__} [dict get $candidate model] {}]}]
-    set result [dict create keeper [format "%.2f %s" [expr {0.42 * [dict get $factors keeper]}] $type]]
-    foreach {key drawn} {output_nfet 0.42 output_pfet 0.84 tree 0.42 lone_tree 0.42} {
-        dict set result $key [format %.2f [expr {$drawn * [dict get $factors $key]}]]
+    return [expr {[dict exists $candidate model] ? [dict get $candidate model] : ""}]
+}
+
+# Return a candidate's sizes in um, as the resized copies have them, with
+# both cells' figures where they differ. The tree is given by finger, for
+# the two fingers of each tree nfet.
+proc ::abtrack::sizing::sizes {name layout} {
+    variable cells
+    set model [keeper_model $name]
+    set type [expr {$model eq "" ? "hvt" : [regsub {^sky130_fd_pr__} $model {}]}]
+    set result {}
+    foreach role {keeper output_nfet output_pfet tree lone_tree} {
+        set values {}
+        foreach cell $cells {
+            set widths [dict get $layout $name $cell widths]
+            if {[dict exists $widths $role]} {
+                set width [dict get $widths $role]
+                if {$role eq "tree"} {
+                    set width [expr {$width / 2}]
+                }
+                lappend values [format %.2f $width]
+            }
+        }
+        set text [join [lsort -unique $values] ", "]
+        if {[llength [lsort -unique $values]] > 1} {
+            set text [join $values ", "]
+        }
+        if {$role eq "keeper"} {
+            append text " $type"
+        }
+        dict set result $role $text
     }
     return $result
 }

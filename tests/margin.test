@@ -155,13 +155,13 @@ namespace eval ::marginTest {
 
     # Keeper pair
 
-    test margin-1.1 {the keepers of dcvs_xor2_1 are X5 and X20} -body {
+    test margin-1.1 {the keepers of dcvs_xor2_1 are its four fingers} -body {
         keepers [subcircuit [extractedNetlist dcvs_xor2_1]]
-    } -result {X5 X20}
+    } -result {X3 X6 X9 X11}
 
-    test margin-1.2 {the keepers of dcvs_ao21_1 are X9 and X10} -body {
+    test margin-1.2 {the keepers of dcvs_ao21_1 are its four fingers} -body {
         keepers [subcircuit [extractedNetlist dcvs_ao21_1]]
-    } -result {X9 X10}
+    } -result {X9 X11 X12 X16}
 
     test margin-1.3 {a netlist without a keeper pair fails} -body {
         keepers [subcircuit [committed no_keeper_pair.spice]]
@@ -172,6 +172,16 @@ namespace eval ::marginTest {
         keepers [subcircuit [committed two_keeper_pairs.spice]]
     } -returnCodes error \
         -result "abtrack_hd__dcvs_xor2_1: 2 keeper pairs (X3 and X10, X5 and X20), where the bench needs exactly one"
+
+    # A keeper drawn as fingers may have more fingers on one side, and either
+    # side may come first in the netlist
+    test margin-1.7 {fingers of unequal count form one pair, nx keeper first} -body {
+        keepers [subcircuit [committed uneven_fingers_first.spice]]
+    } -result {X1 X3 X2}
+
+    test margin-1.8 {fingers of unequal count form one pair, nxn keeper first} -body {
+        keepers [subcircuit [committed uneven_fingers_second.spice]]
+    } -result {X1 X3 X2}
 
     test margin-1.5 {a run without a keeper pair fails before ngspice} -setup {
         useStub 0
@@ -240,10 +250,10 @@ namespace eval ::marginTest {
     test margin-3.2 {a copy is renamed and keeps the ports} -body {
         set netlist [subcircuit [extractedNetlist dcvs_xor2_1]]
         set copy [scale $netlist [keepers $netlist] 1.25 abtrack_hd__dcvs_xor2_1_keeper_1p25]
-        list [lindex $copy 0] [lindex $copy end] [lsearch -inline -glob $copy {X5 *}]
+        list [lindex $copy 0] [lindex $copy end] [lsearch -inline -glob $copy {X6 *}]
     } -result [list ".subckt abtrack_hd__dcvs_xor2_1_keeper_1p25 A A_N B B_N VGND VNB VPB VPWR X X_N" \
         ".ends abtrack_hd__dcvs_xor2_1_keeper_1p25" \
-        "X5 nx nxn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1365 pd=1.7 as=0.1365 ps=1.7 w=0.525 l=0.15"]
+        "X6 nx nxn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0835375 pd=0.95625 as=0.0835375 ps=0.95625 w=0.61875 l=0.15"]
 
     test margin-3.3 {a factor of zero fails} -body {
         set netlist [subcircuit [extractedNetlist dcvs_xor2_1]]
@@ -380,11 +390,11 @@ namespace eval ::marginTest {
     # Simulation at the limiting condition, fs, 1.6 V and -40 C
 
     # Run the drawn cell and the case with doubled keepers on the same three
-    # factors. The case at 1.25 is the drawn cell at 2.5, so its margin
-    # should be half.
+    # factors. The case at 1 is the drawn cell at 2, so its margin should be
+    # half.
     test margin-7.1 {doubled keepers halve the margin} -body {
         set header [writeHeader [generated fs_n40C_1v60.spice] fs_025C_1v80 -40 1.6]
-        set factors {1.25 2.5 3}
+        set factors {1 2 2.5}
         set drawn [runWith $factors [extractedNetlist dcvs_xor2_1] $header [generated drawn]]
         set doubled [runWith $factors [committed xor2_1_keepers_doubled.spice] $header [generated doubled]]
         puts "margin: drawn [join [figures $drawn] {, }]"
@@ -392,32 +402,32 @@ namespace eval ::marginTest {
         set ratio [expr {[dict get $doubled margin] > 0
             ? double([dict get $drawn margin]) / [dict get $doubled margin] : Inf}]
         list [dict get $doubled keepers] [expr {abs($ratio - 2) <= 0.2}]
-    } -result {{X5 X20} 1}
+    } -result {{X3 X6 X9 X11} 1}
 
     # Run the plain deck of tests/cases/margin/crosscheck.sp with each cell
     # at its margin and at the next factor of the list. Each entry is an
     # instance of the deck, its outputs X and X_N before and after the
     # change, and whether it must flip.
     variable crossChanges {
-        xor2_k2p5_a0  {0 1} {1 0} 1
-        xor2_k3_a0    {0 1} {1 0} 0
-        xor2_k2p5_a1  {1 0} {0 1} 1
-        xor2_k3_a1    {1 0} {0 1} 0
+        xor2_k2_a0    {0 1} {1 0} 1
+        xor2_k2p5_a0  {0 1} {1 0} 0
+        xor2_k2_a1    {1 0} {0 1} 1
+        xor2_k2p5_a1  {1 0} {0 1} 0
         ao21_k2_011   {0 1} {1 0} 1
-        ao21_k2p5_011 {0 1} {1 0} 0
+        ao21_k2p5_011 {0 1} {1 0} 1
         ao21_k2_101   {0 1} {1 0} 1
-        ao21_k2p5_101 {0 1} {1 0} 0
+        ao21_k2p5_101 {0 1} {1 0} 1
         ao21_k2_110   {0 1} {1 0} 1
         ao21_k2p5_110 {0 1} {1 0} 0
     }
-    test margin-7.2 {one factor above each margin, the failing changes stay stuck} -body {
+    test margin-7.2 {one factor above each margin, the limiting changes stay stuck} -body {
         variable crossChanges
         set folder [generated crosscheck]
         file delete -force $folder
         file mkdir $folder
         writeHeader [file join $folder header.spice] fs_025C_1v80 -40 1.6
         set lines {}
-        foreach {cell factors} {dcvs_xor2_1 {2.5 3} dcvs_ao21_1 {2 2.5}} {
+        foreach {cell factors} {dcvs_xor2_1 {2 2.5} dcvs_ao21_1 {2 2.5}} {
             set netlist [subcircuit [extractedNetlist $cell]]
             foreach factor $factors {
                 lappend lines {*}[scale $netlist [keepers $netlist] $factor \

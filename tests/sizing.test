@@ -88,20 +88,20 @@ namespace eval ::sizingTest {
 
     test sizing-1.1 {the roles of dcvs_xor2_1} -body {
         byRole [rolesOf dcvs_xor2_1]
-    } -result {keeper {X5 X20} tree {X0 X1 X2 X4 X6 X7 X8 X11 X12 X13 X14 X16 X17 X18 X19 X21} output_nfet {X9 X15} output_pfet {X3 X10 X22}}
+    } -result {keeper {X3 X6 X9 X11} tree {X0 X1 X2 X4 X8 X10 X12 X13 X14 X15 X16 X17 X18 X19 X21 X22} output_nfet {X7 X23} output_pfet {X5 X20}}
 
     test sizing-1.2 {the roles of dcvs_ao21_1} -body {
         byRole [rolesOf dcvs_ao21_1]
-    } -result {keeper {X9 X10} tree {X0 X1 X2 X6 X7 X8 X11 X12 X13 X15 X16} output_nfet {X3 X4} output_pfet {X5 X14}}
+    } -result {keeper {X9 X11 X12 X16} tree {X0 X1 X2 X5 X6 X7 X10 X13 X14 X15 X17 X18} output_nfet {X3 X19} output_pfet {X4 X8}}
 
     test sizing-1.3 {a pfet gated by an input fits no role} -body {
         classify [::abtrack::margin::subcircuit [committed stray_pfet.spice]] {A A_N B B_N} {X X_N}
     } -returnCodes error -result {abtrack_hd__dcvs_xor2_1: X23 (pfet, gate a, x and vpwr) fits no role}
 
-    test sizing-1.4 {B1 is the lone tree nfet of dcvs_ao21_1, and dcvs_xor2_1 has none} -body {
+    test sizing-1.4 {the two B1 fingers are the lone tree nfets of dcvs_ao21_1, and dcvs_xor2_1 has none} -body {
         list [::abtrack::sizing::lone_trees [cell dcvs_ao21_1] [rolesOf dcvs_ao21_1]] \
             [::abtrack::sizing::lone_trees [cell dcvs_xor2_1] [rolesOf dcvs_xor2_1]]
-    } -result {X0 {}}
+    } -result {{X1 X15} {}}
 
     # Scaling by role
 
@@ -127,21 +127,21 @@ namespace eval ::sizingTest {
             }
         }
         list [changed $drawn $resized] $wrong
-    } -result {{X0 X1 X2 X6 X7 X8 X11 X12 X13 X15 X16} {}}
+    } -result {{X0 X1 X2 X5 X6 X7 X10 X13 X14 X15 X17 X18} {}}
 
     test sizing-2.2 {scaling the output nfets leaves keepers, trees and output pfets as drawn} -body {
         set drawn [cell dcvs_xor2_1]
         set resized [resize $drawn [rolesOf dcvs_xor2_1] {output_nfet 2}]
-        list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X9 *}] \
+        list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X23 *}] \
             [expr {[dict get $resized ports] eq [dict get $drawn ports]}]
-    } -result {{X9 X15} {X9 VGND nx X VNB sky130_fd_pr__nfet_01v8 ad=0.1554 pd=1.58 as=0.2184 ps=2.72 w=0.84 l=0.15} 1}
+    } -result {{X7 X23} {X23 VGND nx X VNB sky130_fd_pr__nfet_01v8 ad=0.2405 pd=2.04 as=0.338 ps=3.64 w=1.3 l=0.15} 1}
 
     test sizing-2.3 {a keeper model changes the keepers alone} -body {
         set drawn [cell dcvs_xor2_1]
         set resized [resize $drawn [rolesOf dcvs_xor2_1] {keeper 1.5} sky130_fd_pr__pfet_01v8]
-        list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X20 *}] \
-            [lsearch -inline -glob [dict get $resized lines] {X3 *}]
-    } -result {{X5 X20} {X20 nxn nx VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.1638 pd=2.04 as=0.08505 ps=1.035 w=0.63 l=0.15} {X3 X_N nxn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2184 pd=2.2 as=0.2184 ps=2.2 w=0.84 l=0.15}}
+        list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X11 *}] \
+            [lsearch -inline -glob [dict get $resized lines] {X20 *}]
+    } -result {{X3 X6 X9 X11} {X11 nxn nx VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.100245 pd=1.1475 as=0.14595 ps=1.4325 w=0.7425 l=0.15} {X20 X_N nxn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1638 pd=1.78 as=0.1638 ps=1.78 w=0.63 l=0.15}}
 
     test sizing-2.4 {factor 1 on every role gives the drawn lines} -body {
         set drawn [cell dcvs_ao21_1]
@@ -158,20 +158,71 @@ namespace eval ::sizingTest {
 
     test sizing-2.7 {a lone tree factor replaces the tree factor of B1 alone} -body {
         set resized [resize [cell dcvs_ao21_1] [rolesOf dcvs_ao21_1] {tree 1.5 lone_tree 2}]
-        list [param $resized X0 w] [param $resized X1 w] [param $resized X16 w] [param $resized X9 w]
-    } -result {0.84 0.63 0.63 0.42}
+        list [param $resized X0 w] [param $resized X1 w] [param $resized X15 w] [param $resized X9 w]
+    } -result {0.975 1.3 1.3 0.42}
 
-    # The output pfet of X is drawn as two 0.42 um fingers, which 0.75
-    # would take to 0.315 um. X22 runs the other way round, so its source
-    # junction joins X10's drain: ad is 0.75 (0.0567 + 0.0567) and as is
-    # 0.75 (0.1092 + 0.0567).
+    # Each keeper of dcvs_xor2_1 is two 0.495 um fingers, which 0.75 would
+    # take to 0.37 um. X6 runs the other way round from X3, so its source
+    # junction joins X3's drain: ad is 0.75 (0.1287 + 0.06683) and as is
+    # 0.75 (0.06683 + 0.06683).
     test sizing-2.8 {fingers taken under 0.42 um are joined into one device} -body {
         set drawn [cell dcvs_xor2_1]
-        set resized [resize $drawn [rolesOf dcvs_xor2_1] {output_pfet 0.75}]
+        set resized [resize $drawn [rolesOf dcvs_xor2_1] {keeper 0.75}]
         list [llength [dict get $drawn lines]] [llength [dict get $resized lines]] \
-            [lsearch -inline -glob [dict get $resized lines] {X10 *}] \
-            [lsearch -inline -glob [dict get $resized lines] {X22 *}] [param $resized X3 w]
-    } -result {116 115 {X10 X nx VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.08505 pd=1.035 as=0.124425 ps=1.5375 w=0.63 l=0.15} {} 0.63}
+            [lsearch -inline -glob [dict get $resized lines] {X3 *}] \
+            [lsearch -inline -glob [dict get $resized lines] {X6 *}] [param $resized X9 w]
+    } -result {116 114 {X3 VPWR nxn nx VPB sky130_fd_pr__pfet_01v8_hvt ad=0.146647 pd=1.70625 as=0.100245 ps=1.1475 w=0.7425 l=0.15} {} 0.7425}
+
+    # Candidate sizes from the widths of commit 4adaa61
+
+    test sizing-2.9 {each role of the drawn cells has one width} -body {
+        list [role_widths [cell dcvs_xor2_1] [rolesOf dcvs_xor2_1]] \
+            [role_widths [cell dcvs_ao21_1] [rolesOf dcvs_ao21_1]]
+    } -result {{tree 1.3 keeper 0.99 output_pfet 0.63 output_nfet 0.65} {tree 1.3 lone_tree 1.3 output_nfet 0.65 output_pfet 0.63 keeper 0.84}}
+
+    test sizing-2.10 {a candidate's factors give the sizes of commit 4adaa61 times its factors} -body {
+        set result {}
+        foreach {name candidate} {dcvs_xor2_1 {keeper 2.380952 output_nfet 1.547619 tree 1.547619 output_pfet 0.75}
+                                  dcvs_ao21_1 {keeper 1 output_nfet 1 tree 1.5}} {
+            set drawn [cell $name]
+            set roles [rolesOf $name]
+            set widths [role_widths [resize $drawn $roles [role_factors $drawn $roles $candidate]] $roles]
+            lappend result [lmap role {keeper tree lone_tree output_nfet output_pfet} {
+                if {[dict exists $widths $role]} {
+                    format %.3f [dict get $widths $role]
+                } else {
+                    string cat -
+                }
+            }]
+        }
+        set result
+    } -result {{1.000 1.300 - 0.650 0.630} {0.420 1.260 0.630 0.420 0.840}}
+
+    test sizing-2.11 {a lone tree factor of its own sets B1 apart from the tree} -body {
+        set drawn [cell dcvs_ao21_1]
+        set roles [rolesOf dcvs_ao21_1]
+        set factors [role_factors $drawn $roles {keeper 2 tree 1.547619 lone_tree 2}]
+        list [format %.4f [dict get $factors lone_tree]] [format %.4f [dict get $factors tree]]
+    } -result {0.6462 1.0000}
+
+    test sizing-2.12 {a role whose devices differ in width fails} -body {
+        set drawn [cell dcvs_xor2_1]
+        set lines [lmap line [dict get $drawn lines] {
+            expr {[string match {X23 *} $line] ? [string map {w=0.65 w=0.7} $line] : $line}
+        }]
+        dict set drawn lines $lines
+        role_widths $drawn [rolesOf dcvs_xor2_1]
+    } -returnCodes error -result {abtrack_hd__dcvs_xor2_1: the output_nfet devices are 0.65 and 0.7 um wide, where the study needs one width}
+
+    test sizing-2.13 {a cell without widths of commit 4adaa61 fails} -body {
+        set drawn [cell dcvs_xor2_1]
+        dict set drawn name abtrack_hd__nokit_1
+        role_factors $drawn [rolesOf dcvs_xor2_1] {keeper 2}
+    } -returnCodes error -result {abtrack_hd__nokit_1 has no widths of commit 4adaa61}
+
+    test sizing-2.14 {a candidate factor of zero fails} -body {
+        role_factors [cell dcvs_xor2_1] [rolesOf dcvs_xor2_1] {keeper 0}
+    } -returnCodes error -result {factor '0' of keeper is not a number above zero}
 
     # Target mapping
 
@@ -211,22 +262,22 @@ namespace eval ::sizingTest {
             lappend devices [dict get $device name]
             lappend models [dict get $device model]
         }
-        list $devices [lsort -unique $models] $wires [lsearch -inline -glob [dict get $target lines] {X10 *}]
-    } -result {{X0 X1 X2 X3 X4 X5 X6 X7 X9 X10 X13 X14 X15 X20} {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} 93 {X10 X nx VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.096525 pd=1.17464 as=0.141212 ps=1.74494 w=0.715 l=0.5}}
+        list $devices [lsort -unique $models] $wires [lsearch -inline -glob [dict get $target lines] {X5 *}]
+    } -result {{X0 X1 X2 X3 X4 X5 X7 X9 X10 X13 X14 X17 X20 X23} {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} 92 {X5 VPWR nx X VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.0826278 pd=0.810992 as=0.1391 ps=1.51159 w=0.535 l=0.5}}
 
-    # X4 runs from VGND to c2 and X19 from c2 to VGND, so X19's source
-    # junction joins X4's drain
+    # X3 runs from VPWR to nx and X6 from nx to VPWR, so X6's source
+    # junction joins X3's drain
     test sizing-3.7 {merged fingers add each junction to its own node} -body {
         set merged [::abtrack::sizing::merge [cell dcvs_xor2_1]]
         foreach entry $merged {
-            if {[dict get $entry name] eq "X4"} {
+            if {[dict get $entry name] eq "X3"} {
                 set device $entry
             }
         }
         list [dict get $device fingers] [format %.4f [dict get $device params w]] \
             [format %.4f [dict get $device params ad]] [format %.4f [dict get $device params as]] \
-            [format %.2f [dict get $device params pd]] [format %.2f [dict get $device params ps]]
-    } -result {2 0.8400 0.1344 0.1134 1.48 1.38}
+            [format %.3f [dict get $device params pd]] [format %.3f [dict get $device params ps]]
+    } -result {2 0.9900 0.1955 0.1337 2.275 1.530}
 
     # Layout estimate
 
@@ -239,15 +290,15 @@ namespace eval ::sizingTest {
         set template [::abtrack::template::load [file join $root templates hd.tcl]]
         list [row_slack [file join $root cells abtrack_hd__dcvs_xor2_1.mag] $template] \
             [row_slack [file join $root cells abtrack_hd__dcvs_ao21_1.mag] $template]
-    } -result {{nfet 0.0 pfet 4.62} {nfet 0.04 pfet 3.12}}
+    } -result {{nfet 0.0 pfet 4.665} {nfet 0.14 pfet 4.145}}
 
-    test sizing-4.3 {doubled output nfets add two nfet fingers; wider trees in the band add none} -body {
+    test sizing-4.3 {doubled output nfets add two nfet fingers, and wider keepers and output pfets in the band add none} -body {
         set template [::abtrack::template::load [file join $root templates hd.tcl]]
         set drawn [cell dcvs_xor2_1]
         set roles [rolesOf dcvs_xor2_1]
         set mag [file join $root cells abtrack_hd__dcvs_xor2_1.mag]
         set doubled [extra_sites $drawn [resize $drawn $roles {output_nfet 2}] $mag $template]
-        set wider [extra_sites $drawn [resize $drawn $roles {keeper 1.5 tree 1.5 output_nfet 1.5}] $mag $template]
+        set wider [extra_sites $drawn [resize $drawn $roles {keeper 1.5 output_pfet 1.5}] $mag $template]
         list [dict get $doubled added] [dict get $doubled sites] [dict get $wider added] [dict get $wider sites]
     } -result {{nfet 2 pfet 0} 3 {nfet 0 pfet 0} 0}
 

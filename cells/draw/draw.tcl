@@ -9,6 +9,7 @@ namespace eval draw {
     variable site 92
     variable cell ""
     variable width 0
+    variable hints [dict create]
 }
 
 # Paint one rectangle
@@ -35,6 +36,7 @@ proc draw::start {name sites} {
     variable site
     variable cell $name
     variable width [expr {$sites * $site}]
+    variable hints [dict create]
 
     drc off
 
@@ -102,6 +104,12 @@ proc draw::supplies {first} {
     pin VPWR [expr {$first + 3}] metal1 0 496 $width 592 bidirectional power abutment
 }
 
+# Add a rectangle to a mask hint beside the row's own band
+proc draw::hint {mask x1 y1 x2 y2} {
+    variable hints
+    dict lappend hints $mask $x1 $y1 $x2 $y2
+}
+
 # Set the row cell properties and save the cell in a folder
 proc draw::finish {folder} {
     variable cell
@@ -115,10 +123,16 @@ proc draw::finish {folder} {
 
     # Give the implant hints as separate numbers, because Magic keeps a
     # mask hint given as one string empty
-    property MASKHINTS_NSDM 0 -38 $width 203
-    property MASKHINTS_PSDM 0 271 $width 582
-    property MASKHINTS_HVTP 0 250 $width $height
-    property MASKHINTS_NPC 0 195 $width 269
+    variable hints
+    set bands [dict create NSDM [list 0 -38 $width 203] PSDM [list 0 271 $width 582] \
+        HVTP [list 0 250 $width $height] NPC [list 0 195 $width 269]]
+    dict for {mask band} $bands {
+        set extra {}
+        if {[dict exists $hints $mask]} {
+            set extra [dict get $hints $mask]
+        }
+        property MASKHINTS_$mask {*}$band {*}$extra
+    }
 
     # Save twice, because Magic stamps the time of a modified cell on save.
     # The second save keeps a fixed stamp, so that every run writes the

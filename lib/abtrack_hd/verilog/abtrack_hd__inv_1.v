@@ -9,7 +9,7 @@ module abtrack_hd__inv_1 (A, Y);
     output Y;
     assign Y = ~A;
     specify
-        (A => Y) = (0.1353, 0.0812);
+        (A => Y) = (0.1355, 0.0814);
     endspecify
 endmodule
 `endcelldefine
