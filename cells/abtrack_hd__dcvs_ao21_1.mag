@@ -189,10 +189,10 @@ rect 342 317 382 351
 rect 416 317 456 351
 rect 342 307 456 317
 rect 1415 265 1445 371
-rect 75 249 129 265
-rect 75 215 85 249
-rect 119 215 129 249
-rect 75 199 129 215
+rect 75 249 141 265
+rect 75 215 91 249
+rect 125 215 141 249
+rect 75 199 141 215
 rect 183 249 297 265
 rect 183 215 223 249
 rect 257 215 297 249
@@ -255,7 +255,7 @@ rect 1331 21 1361 47
 rect 1415 21 1445 47
 << polycont >>
 rect 382 317 416 351
-rect 85 215 119 249
+rect 91 215 125 249
 rect 223 215 257 249
 rect 511 215 545 249
 rect 679 215 713 249
@@ -312,8 +312,8 @@ rect 1371 367 1405 383
 rect 284 341 382 351
 rect 214 335 382 341
 rect 382 301 416 317
-rect 85 249 119 265
-rect 85 199 119 215
+rect 91 249 125 265
+rect 91 199 125 215
 rect 183 249 297 265
 rect 183 215 223 249
 rect 257 215 297 249
@@ -419,7 +419,7 @@ rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 382 428 416 462
 rect 250 341 284 375
-rect 85 215 119 249
+rect 91 215 125 249
 rect 909 215 943 227
 rect 909 193 943 215
 rect 1161 215 1195 227
@@ -467,19 +467,19 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1564 561
 rect 0 496 1564 527
-rect 79 462 428 468
-rect 79 428 382 462
+rect 85 462 428 468
+rect 85 428 382 462
 rect 416 428 428 462
-rect 79 422 428 428
-rect 79 249 125 422
+rect 85 422 428 428
+rect 85 249 131 422
 rect 238 375 1453 381
 rect 238 341 250 375
 rect 284 341 1453 375
 rect 238 335 1453 341
-rect 79 215 85 249
-rect 119 215 125 249
+rect 85 215 91 249
+rect 125 215 131 249
 rect 1407 249 1453 335
-rect 79 159 125 215
+rect 85 159 131 215
 rect 897 227 1207 233
 rect 897 193 909 227
 rect 943 193 1161 227
@@ -488,11 +488,11 @@ rect 897 187 1207 193
 rect 1407 215 1413 249
 rect 1447 215 1453 249
 rect 1407 159 1453 215
-rect 79 153 725 159
-rect 79 119 511 153
+rect 85 153 725 159
+rect 85 119 511 153
 rect 545 119 679 153
 rect 713 119 725 153
-rect 79 113 725 119
+rect 85 113 725 119
 rect 1023 153 1453 159
 rect 1023 119 1035 153
 rect 1069 119 1287 153

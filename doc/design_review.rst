@@ -32,8 +32,8 @@ A row whose test belongs to a later step of the plan names that step, and signof
    * - R4
      - Magic writes the time of the run into a saved .mag and xschem starts a netlist with an absolute path, so a committed view never equals one rebuilt in CI.
      - high
-     - The LEF and CDL writers give identical bytes for the same source, and signoff/hd.toml holds every committed LEF, CDL, Liberty and Verilog view to the rebuilt one. The Liberty and Verilog writers put no time or path in their files. The drawn .mag files carry a fixed timestamp.
-     - tests/views.test builds the LEF and CDL of abtrack_hd__inv_1 twice, in two folders a second apart, and compares the bytes. The rebuilt check of ``signoff run signoff/hd.toml``, which compares the Liberty and Verilog that ``make check`` characterises afresh. The retargeter's .mag writer is step 5 (pending row abtrack:retargeter:writers).
+     - The LEF and CDL writers give identical bytes for the same source, and signoff/hd.toml holds every committed LEF, CDL, Liberty and Verilog view to the rebuilt one. The Liberty and Verilog writers put no time or path in their files. The .mag files carry a fixed timestamp, and cells/draw/draw.tcl saves each scripted cell twice so that Magic keeps that stamp.
+     - tests/views.test builds the LEF and CDL of abtrack_hd__inv_1 twice, in two folders a second apart, and compares the bytes. The rebuilt check of ``signoff run signoff/hd.toml``, which compares the Liberty and Verilog that ``make check`` characterises afresh, and the layouts of dcvs_xor2_1 and dcvs_ao21_1 that ``make check`` draws afresh from cells/draw/. The retargeter's .mag writer is step 5 (pending row abtrack:retargeter:writers).
    * - R5
      - A resolve bench that prints only a 0 or 1 count gives the same value in all 30 samples, which signoff refuses, and passes a cell that fails 2% of the time in 55% of runs.
      - high
@@ -113,7 +113,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - Speed targets held only by stretch rows fail nothing, so a redrawn cell that misses its target, or an edit back to the slow sizing, passes CI.
      - high
      - The delay targets are binding project rows at tt, and the kit figures and energies stay stretch rows.
-     - The rows compare_delay_dcvs_xor2_1 (at most 320 ps) and compare_delay_dcvs_ao21_1 (at most 340 ps) of signoff/hd.toml bind at tt. Both fail with today's cells, at 438 and 459 ps, and stand in signoff/pending with those figures until the faster sizing and the redraw.
+     - The rows compare_delay_dcvs_xor2_1 (at most 320 ps) and compare_delay_dcvs_ao21_1 (at most 340 ps) of signoff/hd.toml bind at tt. The cells as first drawn failed them at 438 and 459 ps. The redrawn cells pass them in ``make check``, at the figures that the README's comparison table gives.
    * - R18
      - A worst pick that takes the least arc, or a driver energy added instead of subtracted, passes a cross-check of one arc against Liberty.
      - high
@@ -123,7 +123,7 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - A standard-threshold keeper gains margin in abtrack_hd that the retargeted cell loses, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5.
      - high
      - Before the sizes are frozen, each candidate is mapped to g5v0d10v5 with the plan's drive ratios and its keeper margin is measured at fs and sf, 3.0 V, -40 and 125 C.
-     - studies/sizing.tcl (``make sizing``) maps each candidate to g5v0d10v5 and runs the margin bench at sf and fs, 3.0 V, -40 and 125 C. Every candidate's target margin was at least its source margin, 3 or more for both recommended sizes. tests/sizing.test holds the mapping of a 0.42 um nfet and pfet, the snapping and the device roles. The redraw to the chosen sizes is pending (abtrack:cell:redraw_dcvs_hd).
+     - studies/sizing.tcl (``make sizing``) maps each candidate to g5v0d10v5 and runs the margin bench at sf and fs, 3.0 V, -40 and 125 C. Its candidate ``drawn`` measures the redrawn cells, whose target margin is 3 or more at every condition against a source margin of 2. tests/sizing.test holds the mapping of a 0.42 um nfet and pfet, the snapping, the device roles and the candidates' sizes. The study is not part of ``make check``, and the README names the run of its figures.
    * - C1
      - A test file that raises an error while tests/all.tcl sources it, for example when the originality tests' variant script crashes, drops out of the counts. The summary reads ``tests: 49 passed, 0 failed`` and ``.ci/run`` exits 0.
      - high

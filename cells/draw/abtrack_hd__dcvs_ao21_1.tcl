@@ -40,14 +40,16 @@ foreach {x y} {35 383  35 451  124 428  214 428  298 428  382 428  466 428
 }
 
 # Draw gate pads
-foreach {x1 x2} {75 129  183 297  471 585  639 753  899 953  995 1109  1151 1205
+# The X_N pad is wider on its right, so that the nxn met1 above its contact
+# stays clear of an mcon on the X_N pin at the cell edge.
+foreach {x1 x2} {75 141  183 297  471 585  639 753  899 953  995 1109  1151 1205
                  1247 1361  1403 1457} {
     draw::rect poly $x1 199 $x2 265
 }
 foreach x {79 183 267 471 555 639 723 911 995 1079 1163 1247 1331 1415} {
     draw::rect poly $x 177 [expr {$x + 30}] 199
 }
-foreach x {85 223 511 679 909 1035 1161 1287 1413} {
+foreach x {91 223 511 679 909 1035 1161 1287 1413} {
     draw::contact polycont $x 215
 }
 
@@ -102,7 +104,7 @@ foreach x {124 298 466} {
 draw::rect locali 1371 367 1405 561
 
 # Draw input pads
-draw::rect locali 85 199 119 265
+draw::rect locali 91 199 125 265
 draw::rect locali 183 199 297 265
 draw::rect locali 471 199 585 265
 draw::rect locali 639 199 753 265
@@ -120,15 +122,15 @@ draw::rect locali 382 301 416 375
 draw::rect locali 382 412 416 478
 
 # Draw li to met1 contacts
-foreach {x y} {85 215  511 119  679 119  382 428  250 341  1035 119  1287 119  1413 215
+foreach {x y} {91 215  511 119  679 119  382 428  250 341  1035 119  1287 119  1413 215
                909 193  1161 193} {
     draw::contact viali $x $y
 }
 
 # Draw met1 nets
-draw::rect metal1 79 113 125 468
-draw::rect metal1 79 113 725 159
-draw::rect metal1 79 422 428 468
+draw::rect metal1 85 113 131 468
+draw::rect metal1 85 113 725 159
+draw::rect metal1 85 422 428 468
 draw::rect metal1 238 335 1453 381
 draw::rect metal1 1407 113 1453 381
 draw::rect metal1 1023 113 1453 159

@@ -15,26 +15,28 @@ The project is to ship two cell libraries and the tool between them.
 
 Today the source library abtrack_hd holds its four central cells. signoff/pending lists every cell, view and study of the plan that is not built yet.
 
-Coordinate scripts drew the four layouts through Magic, and those scripts are not in the repository. The .mag files are the maintained sources, and you edit them in Magic or as text. A cell that a script draws from now on is committed with its script, in Magic Tcl under cells/draw/, and the table of views below names that script for the cell.
+Magic Tcl scripts in cells/draw/ draw dcvs_xor2_1 and dcvs_ao21_1, and cells/draw/draw.tcl holds their common steps: the wells, the rails with their contacts, the implant bands, the ports and a save with a fixed timestamp. `make cells` runs each script through scripts/draw_cell.sh and copies the layout it saves to cells/. `make check` draws both again into build/cells/, and signoff's rebuilt check holds each committed .mag equal to the one its script writes. You therefore change these two cells in their scripts, never in the .mag. Coordinate scripts that are not in the repository drew inv_1 and tap_1, and their .mag files are the maintained sources, which you edit in Magic or as text.
 
 | cell | function | ports, in order | width |
 |---|---|---|---|
 | abtrack_hd__inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites |
 | abtrack_hd__tap_1 | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 1 site |
 | abtrack_hd__dcvs_xor2_1 | X = A ^ B, X_N = !X | A A_N B B_N VGND VNB VPB VPWR X X_N | 18 sites |
-| abtrack_hd__dcvs_ao21_1 | X = (A1 & A2) \| B1, X_N = !X | A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR X X_N | 15 sites |
+| abtrack_hd__dcvs_ao21_1 | X = (A1 & A2) \| B1, X_N = !X | A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR X X_N | 17 sites |
 
-A DCVS cell takes both rails of every input and gives both rails of its output. Legal inputs have exactly one rail of each pair high. Each DCVS cell has a cross-coupled pair of 0.42 um pfet_01v8_hvt keepers, an nfet tree that pulls the inner node nx low when X is 1, a complement tree that pulls nxn low when X is 0, and an output inverter on each inner node. The series nfets of a tree are 0.84 um wide, twice the 0.42 um of a single tree device. The nfet band of the row holds 0.65 um at most, so each of them is drawn as two fingers of 0.42 um whose inner node is strapped in li1.
+A DCVS cell takes both rails of every input and gives both rails of its output. Legal inputs have exactly one rail of each pair high. Each DCVS cell has a cross-coupled pair of pfet_01v8_hvt keepers, an nfet tree that pulls the inner node nx low when X is 1, a complement tree that pulls nxn low when X is 0, and an output inverter on each inner node. Every tree nfet is drawn as two fingers of 0.65 um, the height of the row's nfet band, and each keeper as two fingers. The resize study below explains the sizes.
 
 | device | type | W | L |
 |---|---|---|---|
 | inv_1 pull-down and pull-up | nfet_01v8, pfet_01v8_hvt | 0.55 um, 0.84 um | 0.15 um |
-| DCVS keepers | pfet_01v8_hvt | 0.42 um | 0.15 um |
-| DCVS tree nfet alone in its path (B1 of dcvs_ao21_1) | nfet_01v8 | 0.42 um | 0.15 um |
-| DCVS tree nfets in series | nfet_01v8 | 0.84 um, two fingers | 0.15 um |
-| DCVS output inverters | nfet_01v8, pfet_01v8_hvt | 0.42 um, 0.84 um | 0.15 um |
+| keepers of dcvs_xor2_1 | pfet_01v8_hvt | 0.99 um, two fingers of 0.495 um | 0.15 um |
+| keepers of dcvs_ao21_1 | pfet_01v8_hvt | 0.84 um, two fingers of 0.42 um | 0.15 um |
+| tree nfets, B1 of dcvs_ao21_1 included | nfet_01v8 | 1.30 um, two fingers of 0.65 um | 0.15 um |
+| DCVS output inverters | nfet_01v8, pfet_01v8_hvt | 0.65 um, 0.63 um | 0.15 um |
 
-The keepers are no wider than a single tree nfet, and they use the high-threshold pfet, so that every tree path can overturn its keeper on its own. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
+The keepers use the high-threshold pfet and are narrower than the tree path that must overturn them, so that every tree path can flip its cell on its own. The keeper fingers of dcvs_xor2_1 are 0.495 um rather than 0.5 um, because the gate contact of its nx keeper sits under the keeper row and must stay 0.235 um from the pfet diffusion (licon.9 with psdm.5a).
+
+Every input pin leaves at least two places where an mcon and its met1 pad fit clear of the cell's other met1, so that a router can reach the pin from more than one side. scripts/check_pins.py counts those places in each cell's LEF, and `make check` runs it on every cell with an input. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
 
 The rows are tapless. VPB and VNB are pins of every cell but tap_1, which ties the wells to the rails. Place a tap_1 within 15 um of every cell.
 
@@ -59,16 +61,18 @@ You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xs
 | command | what it does |
 |---|---|
 | `make` | builds the LEF, CDL, Liberty and Verilog views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
+| `make cells` | draws the scripted cells into build/cells/ and copies them to cells/ |
+| `make pins` | checks that every input pin of abtrack_hd leaves two places for an mcon and its met1 pad |
 | `make characterise` | runs the characteriser alone, which writes the Liberty and Verilog views in build/views/ |
 | `make block` | places, routes and streams the abtrack_hd routed block in build/block/abtrack_hd/ |
 | `make sizing` | runs the resize study of the DCVS cells into build/studies/sizing/, which is not part of `make check` |
-| `make check` | the test command: builds the views in build/views/, runs the Tcl unit tests, the originality check of the cells with no device and `signoff run signoff/hd.toml`, and prints signoff/pending |
+| `make check` | the test command: builds the views and the scripted cells in build/, runs the Tcl unit tests, the originality check of the cells with no device, the pin check and `signoff run signoff/hd.toml`, and prints signoff/pending |
 
-Run `make` after you change a cell or a schematic, and commit the views it writes to lib/. `make check` holds each committed view equal to the one it has just built.
+After you change a drawing script, run `make cells` and then `make`. After you change another cell or a schematic, run `make`. Commit the layouts and views they write. `make check` holds each committed view and scripted layout equal to the one it has just built.
 
 | view | path | made by |
 |---|---|---|
-| layout | cells/abtrack_hd__NAME.mag | coordinate scripts run through Magic, not kept, for the four central cells |
+| layout | cells/abtrack_hd__NAME.mag | cells/draw/abtrack_hd__NAME.tcl through scripts/draw_cell.sh for the DCVS cells, and coordinate scripts that are not kept for inv_1 and tap_1 |
 | schematic | cells/abtrack_hd__NAME.sch | drawn in xschem |
 | LEF | lib/abtrack_hd/lef/abtrack_hd__NAME.lef | scripts/write_lef.sh, from Magic |
 | CDL | lib/abtrack_hd/cdl/abtrack_hd__NAME.cdl | scripts/write_cdl.sh, from the xschem netlist |
@@ -130,9 +134,9 @@ signoff/hd.toml plants two faults in a copy of the project, each of which must f
 | fault | patch | caught by |
 |---|---|---|
 | A1 and B1 of dcvs_ao21_1 swapped | tests/faults/ao21_inputs_swapped.patch | lvs of abtrack_hd__dcvs_ao21_1 |
-| node c1 of the complementary nfet tree of dcvs_xor2_1 cut | tests/faults/xor2_tree_cut.patch | lvs of abtrack_hd__dcvs_xor2_1 |
+| the complementary nfet tree of dcvs_xor2_1 cut from nxn | tests/faults/xor2_tree_cut.patch | lvs of abtrack_hd__dcvs_xor2_1 |
 
-The plan names logic as a second catcher of both. `signoff extract` writes no netlist for a cell that fails lvs, so the entries name lvs alone.
+Both patches edit the committed .mag, which is what lvs reads. The xor2 cut removes one li1-to-met1 contact and keeps every drawing rule. The plan names logic as a second catcher of both. `signoff extract` writes no netlist for a cell that fails lvs, so the entries name lvs alone.
 
 ## Routed block
 
@@ -178,13 +182,13 @@ The time step limit follows a review run, in which a 10 ps limit lost the time s
 | CELL_swing_pct | flip | the least separation of the output pair over all changes, signed against the expected pair: 100 (V(expected high) - V(expected low)) / vdd at the end of each step, so a held pair reads about +100 and a stuck change about -100 |
 | CELL_correct | resolve | 1 when both outputs stand within 10% of their expected rails at the end of every step, else 0 |
 | CELL_settle_ns | resolve | the slowest settling over all changes, from the input crossing until the later output stays within 10% of its rail, where a change that never settles counts its whole step |
-| CELL_keeper_margin | margin_CELL | the largest factor on the width of both keepers at which every change still flips, from the factors 1, 1.25, 1.5, 2, 2.5 and 3 |
+| CELL_keeper_margin | margin_CELL | the largest factor on the width of every keeper finger at which every change still flips, from the factors 1, 1.25, 1.5, 2, 2.5 and 3 |
 
 Every figure comes from vector arithmetic on the linearised transient, and no measure in a deck can fail, so every run prints finite figures. An ideal source beside each output steps to the rail that the output should reach, and the decks compare the outputs with it.
 
 ### Keeper margin
 
-benches/margin.tcl is a command bench that signoff runs for one cell at each corner and condition. It finds the keeper pair in the extracted netlist, the two pfets on VPWR whose gates sit on each other's drains. It writes one deck with a copy of the cell for each factor, with both keepers' w, ad, as, pd and ps multiplied by the factor, and runs all copies along the flip bench's walk in one ngspice process. A copy passes when its signed swing is 95 or more at the end of every step, the flip rows' bound. The margin is the largest factor at which that copy and every copy of a smaller factor pass, and 0 when the first fails.
+benches/margin.tcl is a command bench that signoff runs for one cell at each corner and condition. It finds the keepers in the extracted netlist: the pfets on VPWR whose gates sit on each other's drains, with every finger of both sides. It writes one deck with a copy of the cell for each factor, with every keeper finger's w, ad, as, pd and ps multiplied by the factor, and runs all copies along the flip bench's walk in one ngspice process. A copy passes when its signed swing is 95 or more at the end of every step, the flip rows' bound. The margin is the largest factor at which that copy and every copy of a smaller factor pass, and 0 when the first fails.
 
 The rows margin_dcvs_xor2_1 and margin_dcvs_ao21_1 are the project's own, in signoff/hd.toml, and not in the locked limits. They bind the margin at 1.5 or more at sf and fs, over the flip rows' supplies and temperatures. The cross-coupled pair regenerates, so a cell that flips at all reaches nearly full swing, and the flip rows alone show no margin.
 
