@@ -134,10 +134,10 @@ proc draw::finish {folder} {
         property MASKHINTS_$mask {*}$band {*}$extra
     }
 
-    # Save twice, because Magic stamps the time of a modified cell on save.
-    # The second save keeps a fixed stamp, so that every run writes the
-    # same file.
-    # Save by the bare cell name, because save with a path renames the cell
+    # Save twice, by the bare cell name, because save with a path renames
+    # the cell and Magic stamps the time of a modified cell on save. The
+    # second save keeps the fixed stamp, so that every run writes the same
+    # file.
     cd $folder
     save $cell
     cellname timestamp $cell 1700000000

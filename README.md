@@ -157,12 +157,13 @@ tests/block.test runs the stream script on the routed DEF with a cell's GDS miss
 | item | value |
 |---|---|
 | cells | 13 inv_1, 8 dcvs_xor2_1 and 4 dcvs_ao21_1 |
-| taps | 12 tap_1 |
-| fill | 180 sky130_fd_sc_hd__fill_2 and 15 sky130_fd_sc_hd__fill_1 |
-| core | 10 rows of 63 sites, 28.98 um by 27.2 um |
-| die | 40.355 um by 40.355 um |
-| cell area | 319 um2, taps included |
-| flow and stream, wall time | 15 s, in the clean clone of commit e692cf4 that the section on run times names |
+| taps | 13 tap_1 |
+| fill | 207 sky130_fd_sc_hd__fill_2 and 26 sky130_fd_sc_hd__fill_1 |
+| core | 11 rows of 64 sites, 29.44 um by 29.92 um |
+| die | 40.835 um by 40.835 um |
+| cell area | 330 um2, taps included |
+
+These figures come from `make check` on a clean clone of commit 8df9555. The router needs an access point on every pin, and the block is where the library's output pins meet one, since scripts/check_pins.py counts the places of input pins only.
 
 ## Benches
 
@@ -194,7 +195,7 @@ The rows margin_dcvs_xor2_1 and margin_dcvs_ao21_1 are the project's own, in sig
 
 ### Results
 
-These figures come from `make check` on a clean clone of commit e692cf4. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
+These figures come from `make check` on a clean clone of commit 8df9555. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
 
 | corner | vdd | temp | dcvs_xor2_1 swing | dcvs_ao21_1 swing | dcvs_xor2_1 margin | dcvs_ao21_1 margin |
 |---|---|---|---|---|---|---|
@@ -202,33 +203,33 @@ These figures come from `make check` on a clean clone of commit e692cf4. Flip an
 | sf_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 3 or more | 3 or more |
 | sf_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
 | sf_025C_1v80 | 1.95 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
-| fs_025C_1v80 | 1.6 V | -40 C | 100.0% | 100.0% | 2.5 | 2 |
-| fs_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 3 or more | 2.5 |
-| fs_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 2.5 | 2 |
-| fs_025C_1v80 | 1.95 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
+| fs_025C_1v80 | 1.6 V | -40 C | 100.0% | 100.0% | 2 | 2 |
+| fs_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 2.5 | 2.5 |
+| fs_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 2 | 2 |
+| fs_025C_1v80 | 1.95 V | 125 C | 100.0% | 100.0% | 2.5 | 3 or more |
 
 | cell | correct, 30 samples | settling, least to greatest | settling, mean | settling, mean plus three sigma |
 |---|---|---|---|---|
-| dcvs_xor2_1 | 1 in every sample | 0.455 to 0.525 ns | 0.479 ns | 0.524 ns |
-| dcvs_ao21_1 | 1 in every sample | 0.465 to 0.540 ns | 0.494 ns | 0.552 ns |
+| dcvs_xor2_1 | 1 in every sample | 0.390 to 0.420 ns | 0.407 ns | 0.429 ns |
+| dcvs_ao21_1 | 1 in every sample | 0.390 to 0.425 ns | 0.408 ns | 0.431 ns |
 
 The least swing of 100.0% rounds 99.9999%. The margin is limited at fs and 1.6 V, where the high-threshold keeper opposite a falling inner node turns on late.
 
 ### Cross-checks
 
-tests/bench.test runs the dcvs_ao21_1 walk at tt_025C_1v80 alone, takes its slowest change, from 000 to 101, and simulates that change on its own with a 1 ps time step, reading the settling from the waveform. In the run named above, the walk gave 490 ps and the single change 480 ps, 2% apart, where the test allows 5%.
+tests/bench.test runs the dcvs_ao21_1 walk at tt_025C_1v80 alone, takes its slowest change, from 000 to 110, and simulates that change on its own with a 1 ps time step, reading the settling from the waveform. In the run named above, the walk gave 400 ps and the single change 400.2 ps, where the test allows 5%.
 
 tests/margin.test runs tests/cases/margin/crosscheck.sp at fs_025C_1v80, 1.6 V and -40 C, with each cell's keepers at its margin and at the next factor. Each change starts from the operating point of the vector before it and is read at the end of a 3 ns step.
 
 | cell | change | X and X_N at the margin | X and X_N one factor above |
 |---|---|---|---|
-| dcvs_xor2_1 | AB from 00 to 01, X should rise | 1.600 V and 0 V, at 2.5 | 2.1 mV and 1.600 V, at 3, stuck |
-| dcvs_xor2_1 | AB from 10 to 11, X should fall | 0 V and 1.600 V, at 2.5 | 1.600 V and 0.15 mV, at 3, stuck |
-| dcvs_ao21_1 | A1 A2 B1 from 000 to 011 | 1.600 V and 0 V, at 2 | 0.10 mV and 1.600 V, at 2.5, stuck |
-| dcvs_ao21_1 | from 000 to 101 | 1.600 V and 0 V, at 2 | 0.09 mV and 1.600 V, at 2.5, stuck |
-| dcvs_ao21_1 | from 000 to 110 | 1.600 V and 0 V, at 2 | 20.5 mV and 1.600 V, at 2.5, stuck |
+| dcvs_xor2_1 | AB from 00 to 01, X should rise | 1.600 V and 0 V, at 2 | 0.02 mV and 1.600 V, at 2.5, stuck |
+| dcvs_xor2_1 | AB from 10 to 11, X should fall | 0 V and 1.600 V, at 2 | 1.600 V and 0.01 mV, at 2.5, stuck |
+| dcvs_ao21_1 | A1 A2 B1 from 000 to 011 | 1.600 V and 0 V, at 2 | 1.600 V and 0 V, at 2.5 |
+| dcvs_ao21_1 | from 000 to 101 | 1.600 V and 0 V, at 2 | 1.600 V and 0 V, at 2.5 |
+| dcvs_ao21_1 | from 000 to 110 | 1.600 V and 0 V, at 2 | 0.02 mV and 1.600 V, at 2.5, stuck |
 
-In the full walk the same changes fail and no others: steps 1 and 11 of 12 for dcvs_xor2_1 at 3, and steps 5, 9 and 11 of 56 for dcvs_ao21_1 at 2.5.
+A copy of the margin deck of the same condition, with a print of each step's swing added, shows which changes of the full walk fail at 2.5. They are steps 1 and 10 of 12 for dcvs_xor2_1, from 00 to 01 and from 11 to 10. For dcvs_ao21_1 they are steps 11, 26, 28, 32, 34, 44 and 47 of 56: the change from 000 to 110, the changes into 010 from 111, 011, 101 and 110, and the changes from 111 to 100 and from 100 to 110. B1 is as wide as the other tree nfets since the redraw, so the changes that B1 alone must flip no longer limit the margin.
 
 ### Tests of the benches
 
@@ -239,7 +240,7 @@ In the full walk the same changes fail and no others: steps 1 and 11 of 12 for d
 
 ## Comparison with the kit
 
-benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd cell at tt_025C_1v80: dcvs_xor2_1 beside xor2_1 and dcvs_ao21_1 beside a21o_1. signoff supplies both netlists extracted from their layouts. The bench runs three circuits in one transient. The DCVS cell on ideal input pairs whose rails cross at half the supply, the kit cell, and the DCVS cell with each input pair driven by an extracted copy of the same cell wired as a buffer, on a supply of its own. Every input slews in 0.2 ns from 20% to 80% of the supply, and every output carries 10 fF. The inputs walk so that every change of an input comes once after every change that can come before it, because the charge left on the inner stack nodes moves some delays by up to 9%.
+benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd cell at tt_025C_1v80: dcvs_xor2_1 beside xor2_1 and dcvs_ao21_1 beside a21o_1. signoff supplies both netlists extracted from their layouts. The bench runs three circuits in one transient. The DCVS cell on ideal input pairs whose rails cross at half the supply, the kit cell, and the DCVS cell with each input pair driven by an extracted copy of the same cell wired as a buffer, on a supply of its own. Every input slews in 0.2 ns from 20% to 80% of the supply, and every output carries 10 fF. The inputs walk so that every change of an input comes once after every change that can come before it, because the charge left on the inner stack nodes moves some delays of dcvs_xor2_1 by up to 8%.
 
 | figure | meaning |
 |---|---|
@@ -248,16 +249,18 @@ benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd 
 | CELL_driven_energy_fj | the same with driven input pairs, less the drivers' own supply energy, which adds the current that flows while both rails of an input pair are high (second review case S3) |
 | CELL_cap_RAIL_ff | the input capacitance of each rail, as charge over swing |
 
-The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at most 320 ps for dcvs_xor2_1 and 340 ps for dcvs_ao21_1 at tt_025C_1v80. The kit figures, the energies and the capacitances are stretch rows, which print and gate nothing. Both delay rows fail with the cells as drawn today, and stand in signoff/pending with their figures until the faster sizing and the redraw of both cells.
+The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at most 320 ps for dcvs_xor2_1 and 340 ps for dcvs_ao21_1 at tt_025C_1v80. The kit figures, the energies and the capacitances are stretch rows, which print and gate nothing. The cells as first drawn failed both delay rows, at 438 and 459 ps. The redrawn cells pass them.
 
-These figures come from `make check` on the clean clone of commit 6568720 that the section on run times names.
+These figures come from `make check` on a clean clone of commit 8df9555.
 
 | cell | worst delay | energy, ideal inputs | energy, driven inputs | rail capacitance |
 |---|---|---|---|---|
-| dcvs_xor2_1 | 438 ps (X 434, X_N 438) | 75.0 fJ | 80.8 fJ | 3.05 to 4.75 fF |
+| dcvs_xor2_1 | 308 ps (X 307, X_N 308) | 93.8 fJ | 96.0 fJ | 3.96 to 5.99 fF |
 | sky130_fd_sc_hd__xor2_1 | 320 ps | 27.0 fJ | | 4.27 to 4.37 fF |
-| dcvs_ao21_1 | 459 ps (X 403, X_N 459) | 73.2 fJ | 76.1 fJ | 0.87 to 2.09 fF |
+| dcvs_ao21_1 | 324 ps (X 324, X_N 301) | 91.8 fJ | 84.8 fJ | 2.33 to 2.87 fF |
 | sky130_fd_sc_hd__a21o_1 | 279 ps | 28.5 fJ | | 2.35 to 2.60 fF |
+
+dcvs_xor2_1 is now 4% faster than xor2_1, and dcvs_ao21_1 is 16% slower than a21o_1 but within its own target. Both spend more than three times the kit's energy per event, because every change switches both outputs and both inner nodes. With driven inputs, dcvs_xor2_1 takes 2.4% more energy than with ideal ones and dcvs_ao21_1 7.6% less. The drivers are copies of the redrawn cells, whose output edges differ from the 0.2 ns ramps of the ideal pairs, and the bench does not separate the causes.
 
 tests/compare.test holds the kit delays to the kit's own tt Liberty at 0.2 ns and 10 fF within 10%, one arc of dcvs_xor2_1 and every rail's capacitance to the project's Liberty within 5%, the ideal-input energy to the Liberty's rise_power and fall_power of the same arc plus the load's C V^2, and the driven energy to a second run that measures only the driven cell's supply within 2%. It also tests the worst-delay pick with unequal arcs in both orders and missing or garbled results. The kit's Liberty reads its cells about 6% faster than this bench simulates their extracted layouts (302 against 320 ps for xor2_1), and a separate deck gave the same 6%, so that tolerance is 10%, as signoff allows for the median of an extracted kit cell against its tables.
 
@@ -290,7 +293,7 @@ The project needs the `signoff` command. It judges the libraries, and only a run
 
 signoff's original check leaves out cells with no device, such as abtrack_hd__tap_1. For those cells `make check` runs scripts/check_original.py, which compares the cell with every cell of the kit's sky130_fd_sc_hd GDS in diffusion, poly and met1, in all eight orientations and at any offset. It exits 0 when the cell differs, 1 on a copy and 2 when it cannot run, for example without the klayout module. signoff/pending keeps a row for this gap in signoff.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle and keeper margin rows of dcvs_xor2_1 and dcvs_ao21_1. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its rebuilt check also holds the layouts of the two scripted cells to their scripts. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle, keeper margin and compare delay rows of dcvs_xor2_1 and dcvs_ao21_1. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells.
 
 ## Run times
 
