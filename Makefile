@@ -29,6 +29,14 @@ HD_CDL := $(HD_NAMES:%=$(VIEWS)/cdl/%.cdl)
 HD_DRAWN := $(addprefix abtrack_hd__,dcvs_xor2_1 dcvs_ao21_1)
 HD_DRAWN_MAG := $(HD_DRAWN:%=build/cells/%.mag)
 
+# Target views that the retargeter writes for every source cell
+HV_NAMES := $(HD_CELLS:%=abtrack_hv__%)
+HV_VIEWS := build/views/abtrack_hv
+HV_SCH := $(HV_NAMES:%=$(HV_VIEWS)/xschem/%.sch)
+HV_REPORTS := $(HV_NAMES:%=$(HV_VIEWS)/reports/%.txt)
+HV_CDL := $(HV_NAMES:%=$(HV_VIEWS)/cdl/%.cdl)
+RETARGETER := $(wildcard abtrack/*.tcl) scripts/retarget_cell.sh templates/hv.tcl
+
 # Corners with Liberty, as char/abtrack_hd.tcl lists them
 HD_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 HD_LIB := $(HD_CORNERS:%=$(VIEWS)/lib/abtrack_hd__%.lib)
@@ -44,12 +52,12 @@ BLOCK := build/block/abtrack_hd
 PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 KIT_HD_LEF := $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef
 
-.PHONY: all cells views characterise block install test original pins signoff check sizing clean
+.PHONY: all cells views retarget characterise block install test original pins signoff check sizing clean
 
 # Build the views, install them in lib/ and build the routed block
 all: install block
 
-views: $(HD_DRAWN_MAG) $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG) $(BENCH_DECKS)
+views: $(HD_DRAWN_MAG) $(HD_LEF) $(HD_CDL) $(HD_LIB) $(HD_VERILOG) $(BENCH_DECKS) retarget
 
 # Draw each scripted cell with Magic
 build/cells/%.mag: cells/draw/%.tcl cells/draw/draw.tcl scripts/draw_cell.sh
@@ -67,6 +75,22 @@ $(VIEWS)/lef/%.lef: cells/%.mag scripts/write_lef.sh
 $(VIEWS)/cdl/%.cdl: cells/%.sch scripts/write_cdl.sh
 	@mkdir -p $(@D)
 	scripts/write_cdl.sh $< $@
+
+# Retarget every source cell, one Magic process per cell, side by side
+$(HV_SCH) $(HV_REPORTS) &: $(RETARGETER) $(HD_NAMES:%=cells/%.mag) $(HD_NAMES:%=cells/%.sch) \
+		$(HD_NAMES:%=lib/abtrack_hd/cdl/%.cdl)
+	@status=0; pids=""; \
+	for cell in $(HD_NAMES); do \
+		scripts/retarget_cell.sh $$cell $(HV_VIEWS) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
+
+$(HV_VIEWS)/cdl/%.cdl: $(HV_VIEWS)/xschem/%.sch scripts/write_cdl.sh
+	@mkdir -p $(@D)
+	scripts/write_cdl.sh $< $@
+
+retarget: $(HV_SCH) $(HV_REPORTS) $(HV_CDL)
 
 # Characterise the netlists that signoff extract writes from the layouts
 # and the committed CDL, and write the Liberty and Verilog views
@@ -109,6 +133,10 @@ install: views
 	cp $(HD_LIB) lib/abtrack_hd/lib/
 	cp $(HD_VERILOG) lib/abtrack_hd/verilog/
 	cp $(BENCH_DECKS) benches/
+	@mkdir -p lib/abtrack_hv/xschem lib/abtrack_hv/reports lib/abtrack_hv/cdl
+	cp $(HV_SCH) lib/abtrack_hv/xschem/
+	cp $(HV_REPORTS) lib/abtrack_hv/reports/
+	cp $(HV_CDL) lib/abtrack_hv/cdl/
 
 test:
 	tclsh tests/all.tcl

@@ -57,13 +57,13 @@ A row whose test belongs to a later step of the plan names that step, and signof
    * - R9
      - The 0.84 um series nfets of a tree do not fit the 2.72 um row's nfet band, so the source draws them as two fingers, and a one-to-one match with the schematic fails.
      - medium
-     - The reader merges parallel fingers of the same type, L, gate and terminal nets before the match. The source cells draw every 0.84 um tree nfet as two fingers of 0.42 um with a strapped inner node, so the reader has real folded devices to merge.
-     - The lvs check of ``signoff run signoff/hd.toml`` matches the folded devices of abtrack_hd__dcvs_xor2_1 and abtrack_hd__dcvs_ao21_1 with their schematics. The reader is step 4 (pending row abtrack:retargeter:reader).
+     - abtrack/reader.tcl merges parallel fingers of the same type, L, gate, bulk and terminal nets before the match. The source cells draw every 1.30 um tree nfet as two fingers of 0.65 um and every keeper as two fingers, so the reader has real folded devices to merge.
+     - tests/reader.test reads both DCVS cells in Magic and merges their 24 and 20 fingers into 14 and 12 devices that match their schematic netlists (reader-1.1, reader-1.2), and merges two fingers drawn in opposite directions (reader-3.1). The lvs check of ``signoff run signoff/hd.toml`` matches the same folded devices.
    * - R10
      - Mirror folding of a strip whose devices have unequal finger counts puts B1 of dcvs_ao21_1 in twice.
      - high
-     - Each device has its own finger count, and the placer lays out all fingers of a strip as one Euler path.
-     - Step 5 (pending row abtrack:retargeter:placer).
+     - Each device has its own finger count, which abtrack/mapper.tcl gives, and the placer lays out all fingers of a strip as one Euler path.
+     - tests/mapper.test maps the true tree of dcvs_ao21_1 at the sizes of this case, and A1 and A2 take two fingers in the target band where B1 takes one (mapper-3.7). The retarget report gives each strip's Euler order and each device's finger count. The placer's single path is step 5 (pending row abtrack:retargeter:placer).
    * - R11
      - Both libraries' dcvs_xor2_1 share one audit folder, and the drain-area fault's command rewrites the netlist before it is parsed.
      - medium
@@ -72,8 +72,8 @@ A row whose test belongs to a later step of the plan names that step, and signof
    * - R12
      - Inside Magic, ``version`` is empty and ``package present Tclmagic`` gives 8.3, so a version check cannot decide.
      - low
-     - The check reads ``magic --version`` through ``info nameofexecutable`` and compares it with ``package vcompare``.
-     - Step 4 (pending row abtrack:retargeter:version_check).
+     - abtrack/abtrack.tcl reads the revision that ``magic --version`` prints through ``info nameofexecutable`` and compares it with ``package vcompare``. Inside headless Magic that name is the magicdnull program, which the check runs with ``--version``.
+     - tests/version.test: 8.3.460 stops with the message, 8.3.461 and later pass, garbled strings stop, a stand-in program that prints 8.3.460 stops the check, and a headless run of the installed Magic 8.3.629 sources the file and passes.
    * - S1
      - Resolve applies each legal vector once, in counting order. In dcvs_ao21_1 the vector 110, the only one where the A1-A2 stack alone pulls nx low, follows 101, where X is already 1, so the stack never has to overturn the keeper and a sample in which it cannot still passes.
      - high

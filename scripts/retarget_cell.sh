@@ -1,0 +1,50 @@
+#!/bin/bash
+# Retarget runner for one cell
+
+# Runs abtrack/retarget.tcl in Magic for one abtrack_hd cell, in the work
+# folder build/retarget/CELL/, and writes the target schematic and report
+# under OUT. Magic runs with a home of its own, because Magic 8.3.629
+# crashes when HOME is unset, and every failure ends with a status.
+
+set -u -o pipefail
+
+script=$(basename "$0")
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd -P)
+rcfile=${PDK_ROOT:-}/sky130A/libs.tech/magic/sky130A.magicrc
+
+fail() {
+    echo "$script: $*" >&2
+    exit 1
+}
+
+# Check arguments and tools
+[ $# -eq 2 ] || fail "usage: $script CELL OUT"
+cell=$1
+out=$2
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+[ -f "$rcfile" ] || fail "no magicrc at $rcfile"
+command -v magic >/dev/null || fail "magic is not on PATH"
+command -v timeout >/dev/null || fail "timeout is not on PATH"
+[ -f "$root/cells/$cell.mag" ] || fail "no layout cells/$cell.mag"
+mkdir -p "$out" || fail "cannot make $out"
+out=$(cd "$out" && pwd -P)
+
+# Make a clean work folder
+work=$root/build/retarget/$cell
+rm -rf "$work"
+mkdir -p "$work/home" || fail "cannot make $work"
+
+# Retarget the cell
+echo "retarget_cell: retargeting $cell in build/retarget/$cell"
+(
+    cd "$work" &&
+    HOME="$work/home" RETARGET_CELL="$cell" RETARGET_ROOT="$root" RETARGET_OUT="$out" \
+        timeout 300 magic -dnull -noconsole -rcfile "$rcfile" "$root/abtrack/retarget.tcl"
+) </dev/null >"$work/magic.log" 2>&1
+status=$?
+grep '^retarget' "$work/magic.log" | grep -v '^retarget error' | sed 's/^/    /'
+if [ $status -ne 0 ] || grep -q '^retarget error' "$work/magic.log"; then
+    grep -e '^retarget error' -e 'Error' "$work/magic.log" | head -n 20 >&2
+    fail "the retarget of $cell failed with status $status; see build/retarget/$cell/magic.log"
+fi
+echo "retarget_cell: retargeted $cell"

@@ -1,0 +1,106 @@
+# Retarget run tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::retargetTest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable runner [file join $root scripts retarget_cell.sh]
+    variable base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    variable scratch [file join $base abtrack-retarget-[pid]]
+    source [file join $root abtrack write_report.tcl]
+}
+
+namespace eval ::retargetTest {
+    file mkdir $scratch
+
+    # Run the runner and return its exit status and output
+    # A runner that cannot be started raises an error, so a missing script
+    # never counts as a run that failed on purpose.
+    proc run {args} {
+        variable runner
+        set status [catch {exec $runner {*}$args 2>@1} output options]
+        regsub {\n?child process exited abnormally$} $output {} output
+        foreach line [split $output \n] {
+            puts "    $line"
+        }
+        if {!$status} {
+            return [list 0 $output]
+        }
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "cannot run [file tail $runner]: $output"
+        }
+        return [list [lindex $code 2] $output]
+    }
+
+    proc readFile {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # Count the device lines of a CDL
+    proc cdlDevices {path} {
+        return [regexp -all -line {^X\S+\s} [readFile $path]]
+    }
+
+    # Each central cell: the report's devices out equal its devices in, and
+    # both equal the source schematic's devices
+    set number 0
+    foreach name {inv_1 tap_1 dcvs_xor2_1 dcvs_ao21_1} {
+        test retarget-1.[incr number] "$name retargets with as many devices out as in" -body {
+            set out [file join $scratch $name]
+            lassign [run abtrack_hd__$name $out] status
+            set report [readFile [file join $out reports abtrack_hv__$name.txt]]
+            set wanted [cdlDevices [file join $root lib abtrack_hd cdl abtrack_hd__$name.cdl]]
+            if {![regexp -line {^  (\d+) devices in, merged from (\d+) drawn fingers, and (\d+) devices out$} $report -> in fingers outward]} {
+                error "the report has no device count line"
+            }
+            list $status [expr {$in == $outward}] [expr {$in == $wanted}] \
+                [file isfile [file join $out xschem abtrack_hv__$name.sch]]
+        } -result {0 1 1 1}
+    }
+
+    test retarget-2.1 {a cell with no layout fails} -body {
+        lassign [run abtrack_hd__nokit_1 [file join $scratch none]] status output
+        list [expr {$status != 0}] [string match "*no layout cells/abtrack_hd__nokit_1.mag*" $output]
+    } -result {1 1}
+
+    test retarget-2.2 {the runner fails without PDK_ROOT} -setup {
+        set kept $::env(PDK_ROOT)
+        unset ::env(PDK_ROOT)
+    } -body {
+        lassign [run abtrack_hd__inv_1 [file join $scratch nopdk]] status output
+        list [expr {$status != 0}] [string match "*PDK_ROOT is not set*" $output]
+    } -cleanup {
+        set ::env(PDK_ROOT) $kept
+    } -result {1 1}
+
+    # Report text
+
+    proc oneDevice {} {
+        return [dict create name abtrack_hd__cell_1 box {0 0 276 544} scale {1 2} ports {A Y} strips {} devices {} \
+            named [list [dict create name M1 model sky130_fd_pr__nfet_01v8 w 0.55 l 0.15 fingers 1]]]
+    }
+
+    test retarget-3.1 {a report with fewer devices out than in fails} -body {
+        ::abtrack::report::text [oneDevice] {} cells/abtrack_hd__cell_1.mag abtrack_hv__cell_1
+    } -returnCodes error -result {abtrack_hd__cell_1: 1 devices in and 0 out}
+
+    test retarget-3.2 {a device out under another name fails} -body {
+        ::abtrack::report::text [oneDevice] [list [dict create name M2 model sky130_fd_pr__nfet_g5v0d10v5 \
+            w 0.755 l 0.5 fingers 1 finger 0.755 stretched 0]] cells/abtrack_hd__cell_1.mag abtrack_hv__cell_1
+    } -returnCodes error -result {abtrack_hd__cell_1: device M1 in and M2 out}
+
+    test retarget-3.3 {the report gives the source size from the layout box} -body {
+        set text [::abtrack::report::text [oneDevice] [list [dict create name M1 model sky130_fd_pr__nfet_g5v0d10v5 \
+            w 0.755 l 0.5 fingers 1 finger 0.755 stretched 0]] cells/abtrack_hd__cell_1.mag abtrack_hv__cell_1]
+        list [regexp -line {^  size       1\.38 um by 2\.72 um$} $text] [regexp -line {^  area       3\.7536 um2$} $text]
+    } -result {1 1}
+
+    file delete -force $scratch
+    cleanupTests
+}
+namespace delete ::retargetTest

@@ -2,14 +2,14 @@
 
 abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-Today only the source side works. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle and keeper margin rows of the specification. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. Of the retargeter, only the loader of the row template exists. The retargeter's reader, mapper, placer, router, compactor and writers, the target library abtrack_hv with its routed block and benches, and the rest of both libraries are planned, and signoff/pending has a row for each of them.
+Today the source side works, and the retargeter's first half. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle, keeper margin and compare delay rows of the specification. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. The retargeter reads and checks every source cell and maps its devices, and it writes the target schematics, their CDL and a retarget report for each cell. The placer, router, compactor and layout writers, the target layouts of abtrack_hv with its routed block and benches, and the rest of both libraries are planned, and signoff/pending has a row for each of them.
 
 The project is to ship two cell libraries and the tool between them.
 
 | library | row height | site | devices | supply | made by |
 |---|---|---|---|---|---|
 | abtrack_hd | 2.72 um | unithd, 0.46 um | nfet_01v8, pfet_01v8_hvt, L = 0.15 um | 1.80 V | drawn in Magic, abuts sky130_fd_sc_hd |
-| abtrack_hv | 4.07 um | abtrack_hv_site, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L >= 0.5 um | 3.30 V | written by the retargeter (not built yet) |
+| abtrack_hv | 4.07 um | abtrack_hv_site, 0.48 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L >= 0.5 um | 3.30 V | written by the retargeter (schematics, CDL and reports so far) |
 
 ## Cells
 
@@ -54,6 +54,42 @@ The cells follow the sky130_fd_sc_hd row. templates/hd.tcl records the template 
 
 Magic grows the implants around each cell's own devices when it writes GDS. A band that stops short of the cell edge leaves a sliver under the implant spacing rules against a kit neighbour, whose bands run the full width, so every cell draws the full bands.
 
+## Retargeter
+
+The retargeter's first half reads each drawn abtrack_hd cell, checks it against its schematic and maps every device to the thick-oxide devices of abtrack_hv. `make retarget` runs scripts/retarget_cell.sh for every source cell, one Magic process per cell, side by side. Each run works in build/retarget/CELL/ and writes the target schematic and the retarget report under build/views/abtrack_hv/, and `make install` copies them, with the CDL that scripts/write_cdl.sh writes from each target schematic, to lib/abtrack_hv/.
+
+| part | file | what it does |
+|---|---|---|
+| version check | abtrack/abtrack.tcl | stops below Magic 8.3.461, reading the revision from `magic --version` |
+| reader | abtrack/reader.tcl | extracts the cell, takes the ports and devices from the .ext file, the diffusion strips from the .mag and the node beside each gate from Magic, merges parallel fingers and gives each strip's Euler order |
+| schematic check | abtrack/reader.tcl | matches the merged devices and the port order with the cell's CDL in lib/abtrack_hd/cdl/ |
+| mapper | abtrack/mapper.tcl | gives each device its g5v0d10v5 type, W, L and finger count |
+| schematic writer | abtrack/write_schematic.tcl | writes lib/abtrack_hv/xschem/abtrack_hv__NAME.sch from the source schematic and the mapper's rules |
+| report writer | abtrack/write_report.tcl | writes lib/abtrack_hv/reports/abtrack_hv__NAME.txt |
+
+The schematic check stops the run at the first difference, and names the cell, the device and the field. A device matches when its model, gate, bulk and pair of terminal nets agree, and its W and L must then agree within 0.5 nm. The check names every inner net of the layout by its label, so each inner net of a drawn cell carries a label with the schematic's net name.
+
+The mapper turns nfet_01v8 into nfet_g5v0d10v5, and pfet_01v8_hvt and pfet_01v8 into pfet_g5v0d10v5. It raises L to 0.5 um and multiplies W by the drive ratio of its type, snapped to the nearest 5 nm. Where that width falls under 0.42 um, the smallest that the g5v0d10v5 models accept, the device keeps 0.42 um and its L grows by the same factor, rounded up, so that it is never stronger than scaled. Each device then takes the least finger count whose fingers fit its band of the target template, and a finger under 0.42 um stops the run. The target schematic holds each device once, at the total width of its fingers, so LVS of the target layout compares two views made apart.
+
+templates/hv.tcl is the target template, with the 4.07 um row, its bands and the mapper's drive ratios, least width and grid. Each band's comment gives the drawing rules it comes from. templates/drive_ratio.sp computes the drive ratios, the on-current per micron at tt and 25 C of each source device at 1.80 V over that of its target device at 3.30 V, with W 1 um and the gate and drain at the supply. tests/hvtemplate.test runs the deck and holds the template's ratios to its figures within 2%.
+
+| device | on-current, source | on-current, target | drive ratio |
+|---|---|---|---|
+| nfet_01v8 at L 0.15 um, nfet_g5v0d10v5 at L 0.5 um | 476.9 uA/um | 347.5 uA/um | 1.37 |
+| pfet_01v8_hvt at L 0.15 um, pfet_g5v0d10v5 at L 0.5 um | 133.7 uA/um | 158.8 uA/um | 0.842 |
+
+The resize study below mapped its copies with the ratios of a first run, 1.37 and 0.85.
+
+Each report lists the devices in and out with their sizes and fingers, the Euler order of every strip of the source and the source cell's size and area. Its layout sections wait for the placer, router and compactor, and signoff/pending has rows for them.
+
+| file | what it checks |
+|---|---|
+| tests/version.test | revisions just under, at and past 8.3.461, garbled version strings, stand-in programs, and the installed Magic |
+| tests/reader.test | the four central cells read in Magic, their Euler orders and merged fingers, a layout with one device more than its schematic, a swapped port order, a device of another width, a missing schematic netlist, a garbled layout and garbled extraction files |
+| tests/mapper.test | the type map, snapping, the floor and its stretch, widths at the band and one step past it, fingers under 0.42 um, the strip of review R10 and garbled inputs, and the target schematics and their CDL |
+| tests/hvtemplate.test | the target template's bands against the rules and the drive ratio deck |
+| tests/retarget.test | a run of each central cell, whose report has as many devices out as in, and the runner's failures |
+
 ## Building
 
 You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xschem, ngspice, KLayout, OpenROAD, Tcl 8.6 with tcltest, Python 3 with the klayout module, GNU make, the sky130A kit under $PDK_ROOT, the OpenROAD flow's sky130hd platform under $FLOW_HOME, and `signoff`.
@@ -62,6 +98,7 @@ You need the tools of the chip machine: Magic 8.3 (8.3.461 or later), netgen, xs
 |---|---|
 | `make` | builds the LEF, CDL, Liberty and Verilog views of abtrack_hd in build/views/ and copies them to lib/abtrack_hd/ |
 | `make cells` | draws the scripted cells into build/cells/ and copies them to cells/ |
+| `make retarget` | reads, checks and maps every source cell, and writes the target schematics, CDL and retarget reports in build/views/abtrack_hv/ |
 | `make pins` | checks that every input pin of abtrack_hd leaves two places for an mcon and its met1 pad |
 | `make characterise` | runs the characteriser alone, which writes the Liberty and Verilog views in build/views/ |
 | `make block` | places, routes and streams the abtrack_hd routed block in build/block/abtrack_hd/ |
