@@ -968,7 +968,6 @@ proc ::abtrack::sizing::main {arguments} {
             } else {
                 set resized [resize $drawn $roles [role_factors $drawn $roles $candidate] $model]
             }
-            dict set layout $name $cell widths [role_widths $resized $roles]
             dict set layout $name $cell [extra_sites $drawn $resized \
                 [file join $root cells $cell.mag] $template]
             set marked $roles
@@ -976,6 +975,7 @@ proc ::abtrack::sizing::main {arguments} {
                 dict set marked $device lone_tree
             }
             dict set layout $name $cell roles $marked
+            dict set layout $name $cell widths [role_widths $resized $roles]
             set copies [dict create source $resized target [retarget $resized]]
             dict for {library subcircuit} $copies {
                 set text [netlist_text $subcircuit "$cell, candidate $name, $library devices, written by studies/sizing.tcl"]

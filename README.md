@@ -303,26 +303,71 @@ tests/compare.test holds the kit delays to the kit's own tt Liberty at 0.2 ns an
 
 ### Resize study
 
-The DCVS cells as drawn miss both delay targets, so studies/sizing.tcl resizes copies of their extracted netlists by device role and measures each candidate in both libraries. It maps each copy to g5v0d10v5 devices as the retargeter is planned to, with W times 1.37 for nfets and 0.85 for pfets, L at 0.5 um, and the 0.42 um floor met by a longer device. It then runs the keeper margin at sf and fs, 3.0 V, -40 and 125 C, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5 and the source's margin need not carry over. The copies keep the drawn layout's wiring capacitors, so the redrawn cells will differ somewhat. The figures below come from one run of studies/sizing.tcl, as committed with this table, on the cells of commit 4adaa61, with 420 ngspice runs in 1713 s of wall time on four workers. build/studies/sizing/sizing.md holds every candidate, state and condition.
+The DCVS cells as first drawn missed both delay targets, so studies/sizing.tcl resizes copies of the extracted netlists by device role and measures each candidate in both libraries. It maps each copy to g5v0d10v5 devices as the retargeter is planned to, with W times 1.37 for nfets and 0.85 for pfets, L at 0.5 um, and the 0.42 um floor met by a longer device. It then runs the keeper margin at sf and fs, 3.0 V, -40 and 125 C, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5 and the source's margin need not carry over.
 
-| candidate | keeper | output nfet, pfet | tree finger | B1 of ao21 | extra sites | worst delay, xor2 and ao21 | energy | source margin | target margin |
-|---|---|---|---|---|---|---|---|---|---|
-| as drawn | 0.42 hvt | 0.42, 0.84 | 0.42 | 0.42 | 0, 0 | 438, 459 ps | 75.5, 72.5 fJ | 2.5, 2 | 3 or more |
-| 0.84 hvt, outputs and trees 0.65 | 0.84 hvt | 0.65, 0.84 | 0.65 | 0.65 | 0, 0 | 326, 362 ps | 93.2, 90.9 fJ | 2, 1.5 | 3 or more, 2.5 |
-| 0.63 hvt, outputs and trees 0.63 | 0.63 hvt | 0.63, 0.84 | 0.63 | 0.63 | 0, 0 | 356, 388 ps | 86.1, 83.2 fJ | 3 or more, 2 | 3 or more |
-| 0.63 standard threshold, outputs and trees 0.63 | 0.63 pfet_01v8 | 0.63, 0.84 | 0.63 | 0.63 | 0, 0 | 312, 345 ps | 90.2, 87.0 fJ | 3 or more, 2 | 3 or more |
-| chosen for dcvs_xor2_1 | 1.00 hvt | 0.65, 0.63 | 0.65 | | 0 | 313 ps | 97.0 fJ | 2 | 3 or more |
-| chosen for dcvs_ao21_1 | 0.84 hvt | 0.65, 0.63 | 0.65 | 0.84 | 2 | 324 ps | 88.5 fJ | 2 | 3 or more |
+Each candidate sets every device of a role to the width it had in commit 4adaa61, where the study began, times the candidate's factor. The candidate `reference` therefore stands for the cells as first drawn, and the candidate `drawn` measures the cells as they are drawn now, with no resize. The resized copies keep the wiring capacitors of today's layouts, so a candidate's figures differ somewhat from those of a cell drawn to its sizes.
 
-The delays are the worst 50% delay over every change of one input pair, at tt, 1.8 V and 25 C, with 0.2 ns slews and 10 fF on each output, as the compare bench takes them. Extra sites are an estimate from the added fingers and the free room of each row. Leakage stays between 5.5 and 12.4 pW for every high-threshold candidate, while a standard-threshold keeper leaks 188 to 194 pW.
+The figures below come from studies/sizing.tcl on the cells of commit 03f5fa4, whose layouts equal this commit's. The run took the 225 runs of dcvs_xor2_1 from an earlier run on the same netlist and ran the 225 of dcvs_ao21_1 in 1485 s of wall time on four workers. build/studies/sizing/sizing.md holds every candidate, state and condition. Each pair of figures is dcvs_xor2_1, then dcvs_ao21_1.
 
-The study recommends a 1.0 um high-threshold keeper for dcvs_xor2_1 and a 0.84 um one with a 0.84 um B1 for dcvs_ao21_1, both with 0.65 um tree fingers and output nfets and 0.63 um output pfets. The reasons are these.
-- Both meet their targets with one pfet type, so the hvtp band needs no hole and the retargeter no second pfet type.
-- dcvs_xor2_1 needs the 1.0 um keeper, because 0.84 um misses the target by 1 ps.
-- dcvs_ao21_1 keeps a margin of 2 with the 0.84 um keeper, where 1.0 um leaves it at the 1.5 bound. Its slow edge is X_N falling behind the lone B1 nfet, and widening B1 alone cut its worst delay from 362 to 330 ps.
-- The target margin is at least the source margin in every candidate.
+| candidate | keeper | output nfet | output pfet | tree finger | lone tree | extra sites | worst, arcs | worst, all changes | energy | leakage | source margin | target margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| drawn | 0.99, 0.84 hvt | 0.65 | 0.63 | 0.65 | 1.30 | 0, 0 | 308, 324 ps | 308, 351 ps | 94.8, 90.4 fJ | 9.91 to 9.91, 11 to 11.7 pW | 2, 2 | 3 or more, 3 or more |
+| reference | 0.42 hvt | 0.42 | 0.84 | 0.42 | 0.42 | 0, 0 | 429, 478 ps | 429, 495 ps | 74.2, 75.4 fJ | 6.98 to 6.98, 6.79 to 7 pW | 2.5, 2 | 3 or more, 3 or more |
+| k084_n084_t063 | 0.84 hvt | 0.84 | 0.84 | 0.63 | 0.63 | 3, 1 | 317, 369 ps | 317, 389 ps | 93.1, 95.4 fJ | 11.8 to 11.8, 11.1 to 11.9 pW | 2, 1.5 | 3 or more, 2.5 |
+| k063_n063_t063 | 0.63 hvt | 0.63 | 0.84 | 0.63 | 0.63 | 0, 0 | 349, 399 ps | 349, 413 ps | 84.5, 85.5 fJ | 6.13 to 6.13, 5.48 to 6.21 pW | 3 or more, 2 | 3 or more, 3 or more |
+| k063_n084_t063 | 0.63 hvt | 0.84 | 0.84 | 0.63 | 0.63 | 3, 1 | 340, 391 ps | 340, 405 ps | 86.4, 87.5 fJ | 6.24 to 6.24, 5.6 to 6.32 pW | 3 or more, 2 | 3 or more, 3 or more |
+| k063_n042_t084 | 0.63 hvt | 0.42 | 0.84 | 0.84 | 0.84 | 10, 6 | 368, 427 ps | 368, 436 ps | 84.9, 85.0 fJ | 6.4 to 6.4, 5.37 to 6.53 pW | 3 or more, 2.5 | 3 or more, 3 or more |
+| svt063_n063_t063 | 0.63 pfet_01v8 | 0.63 | 0.84 | 0.63 | 0.63 | 0, 0 | 306, 355 ps | 306, 368 ps | 88.6, 89.5 fJ | 188 to 188, 188 to 188 pW | 2.5, 2 | 3 or more, 3 or more |
+| svt063_n084_t063 | 0.63 pfet_01v8 | 0.84 | 0.84 | 0.63 | 0.63 | 3, 1 | 297, 346 ps | 297, 360 ps | 90.5, 91.5 fJ | 188 to 188, 188 to 188 pW | 3 or more, 2 | 3 or more, 3 or more |
+| k084_n065_t065 | 0.84 hvt | 0.65 | 0.84 | 0.65 | 0.65 | 0, 0 | 322, 373 ps | 322, 392 ps | 91.4, 93.5 fJ | 11.7 to 11.7, 11 to 11.8 pW | 2, 1.5 | 3 or more, 2.5 |
+| k084_n065_t065_b084 | 0.84 hvt | 0.65 | 0.84 | 0.65 | 0.84 | 0, 0 | 322, 347 ps | 322, 360 ps | 91.4, 92.8 fJ | 11.7 to 11.7, 11 to 11.8 pW | 2, 2 | 3 or more, 3 or more |
+| k100_n065_t065 | 1.00 hvt | 0.65 | 0.84 | 0.65 | 0.65 | 0, 0 | 313, 368 ps | 313, 389 ps | 96.8, 99.6 fJ | 9.86 to 9.86, 9.17 to 9.95 pW | 2, 1.5 | 3 or more, 2 |
+| k100_n065_t065_b084 | 1.00 hvt | 0.65 | 0.84 | 0.65 | 0.84 | 0, 0 | 313, 337 ps | 313, 352 ps | 96.8, 98.7 fJ | 9.86 to 9.86, 9.17 to 9.95 pW | 2, 1.5 | 3 or more, 2.5 |
+| k100_n065_t065_p063 | 1.00 hvt | 0.65 | 0.63 | 0.65 | 0.65 | 0, 0 | 308, 363 ps | 308, 383 ps | 95.1, 98.0 fJ | 9.79 to 9.79, 9.1 to 9.88 pW | 2, 1.5 | 3 or more, 2 |
+| k084_n065_t065_p063_b084 | 0.84 hvt | 0.65 | 0.63 | 0.65 | 0.84 | 0, 0 | 316, 342 ps | 316, 354 ps | 89.8, 91.2 fJ | 11.6 to 11.6, 11 to 11.7 pW | 2, 2 | 3 or more, 3 or more |
+| svt063_n065_t065_b084 | 0.63 pfet_01v8 | 0.65 | 0.84 | 0.65 | 0.84 | 0, 0 | 303, 328 ps | 303, 337 ps | 88.9, 89.2 fJ | 188 to 188, 188 to 188 pW | 3 or more, 2.5 | 3 or more, 3 or more |
 
-dcvs_xor2_1 leads its target by only 7 ps, so the redrawn cell must be measured again. The cells have not been redrawn yet, and the compare delay rows stand in signoff/pending until they are.
+The worst arc delay is the worst 50% delay over every change of one input pair, at tt, 1.8 V and 25 C, with 0.2 ns slews and 10 fF on each output, as the compare bench takes it. The worst over all changes adds the changes of two or three input pairs at once. Energy is the mean supply energy of a step in which the outputs switch, and leakage is the least and greatest over the legal states. A margin of 3 means 3 or more. Extra sites are an estimate from the added fingers and the free room of each row.
+
+### Chosen sizes
+
+Both cells are drawn to one pfet type, the high-threshold pfet_01v8_hvt, so the hvtp band needs no hole and the retargeter no second pfet type. A standard-threshold keeper leaks 188 pW against 5 to 12 pW.
+
+| cell | keepers | tree nfets | output nfet, pfet | sites |
+|---|---|---|---|---|
+| dcvs_xor2_1 | 0.99 um, two fingers of 0.495 um | 1.30 um, two fingers of 0.65 um | 0.65 um, 0.63 um | 18, none added |
+| dcvs_ao21_1 | 0.84 um, two fingers of 0.42 um | 1.30 um, two fingers of 0.65 um, B1 included | 0.65 um, 0.63 um | 17, two added |
+
+- dcvs_xor2_1 takes the sizes that a first run of the study recommended, with keeper fingers 5 nm narrower, which the layout needed. It meets its target at 308 ps, the same as the candidate k100_n065_t065_p063 with 1.0 um keepers. On today's layout, 0.84 um keepers with the same outputs would also meet it, at 316 ps, and the 0.99 um keepers keep a lead of 12 ps for about 5 fJ more per event.
+- dcvs_ao21_1 widens B1 to 1.30 um, beyond the 0.84 um that the first run recommended. On today's layout that recommendation, k084_n065_t065_p063_b084, measures 342 ps, 2 ps over the target, while B1 at 1.30 um gives 324 ps at the same margins. All three nfet strips then keep the full 0.65 um height with no step in their diffusion. B1's rails cost 2.47 and 2.33 fF, within the range of the other rails.
+- The target margin of both cells is 3 or more at every condition, above the 1.5 that the issue binds, and never below the source margin.
+- Changes of several pairs at once are slower than any single-pair arc in dcvs_ao21_1, 351 ps from 111 to 100. Neither the Liberty nor the compare bench sees such a change, because both move one pair at a time.
+
+The redrawn cells measure as follows. Delay and energy come from the compare bench and the source margins from the margin bench, in `make check` on a clean clone of commit 8df9555. The target margins come from the candidate `drawn` of the study run above.
+
+| cell | worst delay | energy, ideal inputs | leakage | source margin | target margin |
+|---|---|---|---|---|---|
+| dcvs_xor2_1 | 308 ps | 93.8 fJ | 9.91 pW | 2 | 3 or more |
+| dcvs_ao21_1 | 324 ps | 91.8 fJ | 10.95 to 11.73 pW | 2 | 3 or more |
+
+### Leakage before and after the redraw
+
+These figures are the leakage_power of each legal state in the tt_025C_1v80 Liberty of commit 7e20a12, before the redraw, and of this commit, after it. The wider trees and keepers raise the leakage of dcvs_ao21_1 by about 65%. In dcvs_xor2_1 every state now leaks the same, because each state leaves one inner node low with the same devices off.
+
+| cell | inputs | before | after |
+|---|---|---|---|
+| dcvs_xor2_1 | A B = 00 | 12.44 pW | 9.91 pW |
+| dcvs_xor2_1 | A B = 01 | 6.98 pW | 9.91 pW |
+| dcvs_xor2_1 | A B = 10 | 6.98 pW | 9.91 pW |
+| dcvs_xor2_1 | A B = 11 | 12.44 pW | 9.91 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 000 | 6.84 pW | 11.36 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 001 | 6.88 pW | 11.25 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 010 | 6.94 pW | 11.73 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 011 | 6.88 pW | 11.25 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 100 | 6.93 pW | 11.65 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 101 | 6.88 pW | 11.25 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 110 | 7.00 pW | 11.73 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 111 | 6.79 pW | 10.95 pW |
 
 ## Sign-off
 
