@@ -379,19 +379,18 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, 
 
 ## Run times
 
-These times come from one clean clone of commit 6568720, run with `time` and an empty HOME on the 8-core machine of the chip kind, with no other job running. The clone ran `make check`, then `make check` again under `taskset -c 0,1` from a clean build folder. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve, margin and compare benches. The time of `make block` alone comes from an earlier clean clone, of commit e692cf4, whose block flow is the same.
+The 8-core figures come from one run of `.ci/run`, under `/usr/bin/time`, on a clean clone of commit 67e7245 with an empty HOME, on the 8-core machine of the chip kind, with no other job running. Six reader tests failed in that run, because their .ext inputs were not yet committed. They parse small files and take no measurable time. The 2-core figures come from an earlier clean clone, of commit 6568720, before the redraw, the retargeter and the block's larger cells, and were not taken again. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve, margin and compare benches.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
-| `make check`, 8 cores | 291 s | 1209 s |
-| characterisation within it, 8 workers | 38 s | |
-| benches within it, 8 cores | 132 s | |
-| `taskset -c 0,1 make check`, 2 cores | 702 s | 1229 s |
+| `.ci/run` with `make check`, 8 cores, commit 67e7245 | 443 s | 1637 s |
+| characterisation within it, 8 workers | 54 s | |
+| benches within it, 8 cores | 162 s | |
+| `taskset -c 0,1 make check`, 2 cores, commit 6568720 | 702 s | 1229 s |
 | characterisation within it, 2 workers | 126 s | |
 | benches within it, 2 cores | 424 s | |
-| `make block` alone, commit e692cf4 | 15 s | 15 s |
 
-The specification allows `make check` 60 minutes on 8 cores. The plan budgets 110 minutes under `taskset -c 0,1`, and 6 minutes for the characterisation of one library at three corners on 8 cores.
+The specification allows `make check` 60 minutes on 8 cores. The plan budgets 110 minutes under `taskset -c 0,1`, 6 minutes for the characterisation of one library at three corners on 8 cores, and 2 minutes for retargeting all cells. `make retarget` took 1.4 s of wall time for the four central cells, in one run on the 8 cores with the retargeter of commit 03f5fa4.
 
 ## Continuous integration
 
