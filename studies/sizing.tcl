@@ -107,7 +107,7 @@ namespace eval ::abtrack::sizing {
 
     variable output [file join $root build studies sizing]
 }
-foreach part {benches/margin.tcl char/deck.tcl char/measure.tcl abtrack/template.tcl} {
+foreach part {benches/margin.tcl char/deck.tcl char/measure.tcl abtrack/template.tcl abtrack/mapper.tcl} {
     source [file join $::abtrack::sizing::root $part]
 }
 
@@ -404,12 +404,14 @@ proc ::abtrack::sizing::snap {value} {
     return [format %.6g [expr {round($value / $grid) * $grid}]]
 }
 
-# Return the target W and L of a source device. Where the 0.42 um floor
-# raises W above its scaled value, L grows by the same factor instead.
+# Return the target W and L of a source device, as the retargeter's mapper
+# gives them at the study's drive ratios. Where the 0.42 um floor raises W
+# above its scaled value, L grows by the same factor instead.
 proc ::abtrack::sizing::map_size {kind width length} {
     variable target
     variable floor
     variable least_length
+    variable grid
     foreach {what value} [list width $width length $length] {
         if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
             error "$what '$value' is not a number above zero"
@@ -418,12 +420,17 @@ proc ::abtrack::sizing::map_size {kind width length} {
     if {![dict exists $target $kind]} {
         error "no target device for kind '$kind'"
     }
-    set scaledWidth [expr {$width * [dict get $target $kind ratio]}]
-    set base [expr {max($length, $least_length)}]
-    if {$scaledWidth < $floor} {
-        return [list [snap $floor] [snap [expr {$base * $floor / $scaledWidth}]]]
-    }
-    return [list [snap $scaledWidth] [snap $base]]
+
+    # Give the mapper a band that holds any width in one finger, because the
+    # study counts the fingers of each row itself
+    set template [dict create \
+        devices [dict create nfet [dict get $target nfet model] pfet [dict get $target pfet model] length $least_length] \
+        bands {nfet {0 100} pfet {0 100}} \
+        drive_ratio [dict create nfet [dict get $target nfet ratio] pfet [dict get $target pfet ratio]] \
+        least_width $floor grid $grid]
+    set model [dict get {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8_hvt} $kind]
+    set mapped [::abtrack::mapper::map_device [dict create name study model $model w $width l $length] $template]
+    return [list [snap [dict get $mapped w]] [snap [dict get $mapped l]]]
 }
 
 # Return the devices with fingers merged. A finger drawn the other way

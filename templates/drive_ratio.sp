@@ -8,7 +8,7 @@
 * The deck names no model path. It includes models.spice from the folder it
 * runs in, a header of one line that the caller writes and that loads the tt
 * section of the kit's combined library, for example
-*     .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+*     .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt, with $PDK_ROOT spelled out
 * Copy the deck into a scratch folder, write the header and a .spiceinit with
 * set ngbehavior=hsa, set num_threads=1 and set ng_nomodcheck beside it, as the
 * kit's spinit asks, and run ngspice -b drive_ratio.sp in that folder.

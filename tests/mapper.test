@@ -12,7 +12,6 @@ namespace eval ::mapperTest {
 
     source [file join $root abtrack mapper.tcl]
     source [file join $root abtrack write_schematic.tcl]
-    source [file join $root studies sizing.tcl]
     namespace import ::abtrack::mapper::map_device ::abtrack::mapper::map_devices
 
     # Make a scratch folder for written files
@@ -193,23 +192,6 @@ namespace eval ::mapperTest {
     test mapper-1.6 {a source length over 0.5 um is kept} -body {
         picked [map_device [nfet MN1 1 0.8] [target]] {w l}
     } -result {1.37 0.8}
-
-    test mapper-1.7 {the mapper agrees with the resize study's map_size} -body {
-        set differ {}
-        foreach {kind width length} {
-            nfet 0.42 0.15  nfet 0.55 0.15  nfet 0.63 0.15  nfet 0.65 0.15  nfet 0.84 0.15
-            nfet 1.26 0.15  nfet 1.3 0.15   nfet 1 0.8      pfet 0.42 0.15  pfet 0.5 0.15
-            pfet 0.63 0.15  pfet 0.84 0.15  pfet 0.99 0.15  pfet 0.45 0.15
-        } {
-            set study [::abtrack::sizing::map_size $kind $width $length]
-            set mapped [picked [map_device [$kind M $width $length] [target]] {w l}]
-            puts "    $kind $width x $length: study $study, mapper $mapped"
-            if {$study ne $mapped} {
-                lappend differ "$kind $width"
-            }
-        }
-        set differ
-    } -result {}
 
     test mapper-1.8 {a list of devices maps in its order} -body {
         lmap mapped [map_devices [list [nfet MN1 0.42] [pfet MP1 0.84]] [target]] {
