@@ -1,7 +1,7 @@
 # Characterisation setup reader
 
 namespace eval ::abtrack::setup {
-    namespace export load corners evaluate legal_states sweeps
+    namespace export load corners evaluate legal_states sweeps waveform edge
 }
 
 # Return a file's text, or raise an error that names the file and what is missing
@@ -74,6 +74,7 @@ proc ::abtrack::setup::load {path root} {
         dict set chosen $name [dict get $known $name]
     }
     dict set setup corners $chosen
+    dict set setup waveform [waveform [file join $root [dict get $setup config]]]
     if {![dict exists $chosen [dict get $setup verilog_corner]]} {
         error "$path: the Verilog corner [dict get $setup verilog_corner] is not characterised"
     }
@@ -128,6 +129,77 @@ proc ::abtrack::setup::corners {path} {
         error "$path: no corner"
     }
     return $result
+}
+
+# Read the input edge of a signoff configuration, its [models] waveform, as
+# a list of time and share of swing pairs. A configuration with no waveform
+# gives the straight ramp that signoff then takes. The waveform must be one
+# line of pairs, start at share 0, end at 1, and never go back in time or
+# share.
+proc ::abtrack::setup::waveform {path} {
+    set table {}
+    set found {}
+    set number 0
+    foreach line [split [read_text $path "no such configuration"] \n] {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {[regexp {^\[+([^\]]*)\]+$} $text -> table]} continue
+        if {$table eq "models" && [regexp {^waveform\s*=(.*)$} $text -> value]} {
+            if {$found ne ""} {
+                error "$path: line $number gives a second waveform"
+            }
+            set found [list $number [string trim $value]]
+        }
+    }
+    if {$found eq ""} {
+        return {{0 0} {1 1}}
+    }
+    lassign $found number value
+    if {![regexp {^\[\s*(\[[^\[\]]*\]\s*,?\s*)+\]$} $value]} {
+        error "$path: line $number: the waveform is not one line of \[time, share\] pairs"
+    }
+    set points {}
+    foreach {- time share} [regexp -all -inline {\[\s*([^,\[\]]+?)\s*,\s*([^,\[\]]+?)\s*\]} [string range $value 1 end-1]] {
+        foreach number [list $time $share] {
+            if {![string is double -strict $number]} {
+                error "$path: '$number' in the waveform is not a number"
+            }
+        }
+        lappend points [list $time $share]
+    }
+    if {[llength $points] < 2 || [lindex $points 0 1] != 0 || [lindex $points end 1] != 1} {
+        error "$path: the waveform must run from share 0 to share 1"
+    }
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        if {[lindex $point 0] <= [lindex $previous 0] || [lindex $point 1] < [lindex $previous 1]} {
+            error "$path: the waveform goes back at \[[join $point {, }]\]"
+        }
+    }
+    return $points
+}
+
+# Return an input edge of a 20% to 80% slew in seconds, as a waveform scaled
+# in time so that it takes the slew between those shares: a dict of the
+# points, each a time from the edge's start and a share, and the duration
+proc ::abtrack::setup::edge {waveform slew} {
+    set times {}
+    foreach share {0.2 0.8} {
+        foreach previous [lrange $waveform 0 end-1] point [lrange $waveform 1 end] {
+            lassign $previous t0 s0
+            lassign $point t1 s1
+            if {$s0 <= $share && $share <= $s1 && $s1 > $s0} {
+                lappend times [expr {$t0 + ($share - $s0) * ($t1 - $t0) / ($s1 - $s0)}]
+                break
+            }
+        }
+    }
+    lassign $times t20 t80
+    set scale [expr {$slew / ($t80 - $t20)}]
+    set start [lindex $waveform 0 0]
+    set points [lmap point $waveform {
+        list [expr {([lindex $point 0] - $start) * $scale}] [lindex $point 1]
+    }]
+    return [dict create points $points duration [lindex $points end 0]]
 }
 
 # Check one cell's description and add its groups, legal states and sweeps

@@ -652,6 +652,63 @@ namespace eval ::charTest {
         ::abtrack::setup::corners [committed limits_no_vdd.toml]
     } -returnCodes error -result "[committed limits_no_vdd.toml]: corner ss_100C_1v60 has no vdd"
 
+    # Input waveform
+
+    test char-5.21 {a configuration's waveform is read as time and share pairs} -body {
+        ::abtrack::setup::waveform [committed waveform_good.toml]
+    } -result {{0 0} {0.06 0.02} {0.35 0.1} {0.58 0.2} {1.07 0.5} {1.58 0.8} {1.86 0.9} {2.44 0.98} {2.68 1}}
+
+    test char-5.22 {a configuration without a waveform gives the straight ramp} -body {
+        ::abtrack::setup::waveform [committed waveform_none.toml]
+    } -result {{0 0} {1 1}}
+
+    test char-5.23 {a waveform key outside the models table is not taken} -body {
+        ::abtrack::setup::waveform [committed waveform_other_table.toml]
+    } -result {{0 0} {1 1}}
+
+    test char-5.24 {a waveform point that is not a number fails} -body {
+        ::abtrack::setup::waveform [committed waveform_garbled.toml]
+    } -returnCodes error -result "[committed waveform_garbled.toml]: 'x' in the waveform is not a number"
+
+    test char-5.25 {a waveform that stops short of the whole swing fails} -body {
+        ::abtrack::setup::waveform [committed waveform_short.toml]
+    } -returnCodes error -result "[committed waveform_short.toml]: the waveform must run from share 0 to share 1"
+
+    test char-5.26 {a waveform that goes back in time fails} -body {
+        ::abtrack::setup::waveform [committed waveform_back.toml]
+    } -returnCodes error -result "[committed waveform_back.toml]: the waveform goes back at \[0.4, 0.7\]"
+
+    test char-5.33 {a waveform with two points at one time fails} -body {
+        ::abtrack::setup::waveform [committed waveform_still.toml]
+    } -returnCodes error -result "[committed waveform_still.toml]: the waveform goes back at \[0.5, 0.6\]"
+
+    test char-5.27 {a second waveform fails} -body {
+        ::abtrack::setup::waveform [committed waveform_twice.toml]
+    } -returnCodes error -result "[committed waveform_twice.toml]: line 4 gives a second waveform"
+
+    test char-5.28 {a waveform over two lines fails} -body {
+        ::abtrack::setup::waveform [committed waveform_split.toml]
+    } -returnCodes error -result "[committed waveform_split.toml]: line 3: the waveform is not one line of \[time, share\] pairs"
+
+    test char-5.29 {a missing configuration fails} -body {
+        ::abtrack::setup::waveform [committed nokit.toml]
+    } -returnCodes error -result "[committed nokit.toml]: no such configuration"
+
+    test char-5.30 {the straight ramp takes the slew over 0.6 in all} -body {
+        set edge [::abtrack::setup::edge {{0 0} {1 1}} 0.6e-9]
+        list [dict get $edge points] [dict get $edge duration]
+    } -match near -result {{{0 0} {1e-9 1}} 1e-9}
+
+    test char-5.31 {a waveform is scaled so that 20% to 80% of the swing takes the slew} -body {
+        set edge [::abtrack::setup::edge [::abtrack::setup::waveform [committed waveform_good.toml]] 2e-9]
+        list [lindex [dict get $edge points] 3] [lindex [dict get $edge points] 5] [dict get $edge duration]
+    } -match near -result {{1.16e-9 0.2} {3.16e-9 0.8} 5.36e-9}
+
+    test char-5.32 {the 20% and 80% points are found between waveform points} -body {
+        set edge [::abtrack::setup::edge {{1 0} {2 0.4} {3 1}} 7e-10]
+        dict get $edge points
+    } -match near -result {{0 0} {6e-10 0.4} {1.2e-9 1}}
+
     # Regression of a real point
 
     proc realResults {} {

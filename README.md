@@ -369,6 +369,35 @@ These figures come from `make check` on a clean clone of commit 8df9555. Flip an
 
 The least swing of 100.0% rounds 99.9999%. The margin is limited at fs and 1.6 V, where the high-threshold keeper opposite a falling inner node turns on late.
 
+### Static timing against transistors
+
+benches/sta.tcl is a command bench that signoff runs for each DCVS cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the corners with a Liberty. It drives the cell's input pairs as a block does, from four kinds of driver side by side in one deck, and times the same circuits with OpenSTA on the shipped Liberty of the corner.
+
+| driver | true rail | complement rail |
+|---|---|---|
+| true | the ramp | an inv_1 on the true rail, as the routed block makes a_n from a |
+| complement | an inv_1 on the complement rail | the ramp |
+| inverted | an inv_1 on the ramp | an inv_1 on the true rail |
+| dcvs | output X of a copy of the cell wired as a buffer | output X_N of the same copy, whose input pair is two ramps that cross at half the supply |
+
+Every ramp has the input waveform of signoff/hd.toml, a straight ramp unless its `[models]` table gives one, and a 20% to 80% slew of 0.1223 ns. Each output of the cell under test carries 7.1 fF, the centre of the Liberty's grid. Each change has the characteriser's history: for each input pair and each side state in which an output switches, one transient starts at the operating point with the pair low, raises the pair and lowers it 3 ns later. OpenSTA reads the same circuits as a Verilog netlist, with each ramp an input port of the same transition, the same loads and no wire parasitics on either side, and holds the side pairs by case analysis. For every output edge the bench divides the transistor delay, from the ramp's 50% crossing, by STA's greatest and by its least arrival from the ramps that move.
+
+| figure | meaning | bound |
+|---|---|---|
+| CELL_late_pct | the greatest transistor delay, as a percentage of STA's greatest delay of the same edge | at most 105 |
+| CELL_early_pct | the least transistor delay, as a percentage of STA's least delay of the same edge | at least 95 |
+
+The project's rows sta_late_CELL and sta_early_CELL in signoff/hd.toml bind them. A late figure over 105 is a path that static timing passes and the transistors fail at setup, and an early figure under 95 one that they fail at hold. Every STA delay of the bench must be 40 ps or more, where 5% is wider than the specification's 2 ps, and the bench stops on a shorter one. The bench also prints both figures for each kind of driver.
+
+The Liberty of this commit fails all four rows, and signoff/pending lists them. Its arcs time each output from the rail that moves with it only, and the characteriser drove both rails of a pair together, so STA never sees a complement rail that lags. These figures come from `signoff sim` of each bench on commit fa0d16e's cells and Liberty with this bench.
+
+| cell | late, tt ss ff | early, tt ss ff |
+|---|---|---|
+| dcvs_xor2_1 | 144.5, 141.4, 152.9% | 81.6, 81.3, 84.1% |
+| dcvs_ao21_1 | 131.8, 127.3, 139.1% | 77.1, 74.4, 78.3% |
+
+tests/sta.test runs the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X to the Liberty's table entry, and the transistor delay of one edge to a second simulation of that change alone, read by ngspice's measure, within 0.5%. It also tests the plan of each driver, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
+
 ### Cross-checks
 
 tests/bench.test runs the dcvs_ao21_1 walk at tt_025C_1v80 alone, takes its slowest change, from 000 to 110, and simulates that change on its own with a 1 ps time step, reading the settling from the waveform. In the run named above, the walk gave 400 ps and the single change 400.2 ps, where the test allows 5%.
