@@ -189,7 +189,8 @@ proc ::abtrack::compare::walk {description} {
 # the group that moves, whether its true rail rises, and the outputs that
 # switch, each with its arc, its rail and the edges of rail and output.
 # The arcs come from the setup's sweeps, which hold the side state with
-# the group low.
+# the group low. Each output is timed from the rail that moves its way, and
+# the opposite arcs, which time the same event, are left out.
 proc ::abtrack::compare::changes {description walk} {
     set states [dict get $description states]
     set arcs [dict get $description arcs]
@@ -211,6 +212,7 @@ proc ::abtrack::compare::changes {description walk} {
             if {[dict get $sweep group] ne $group || [dict get $sweep state] ne $low} continue
             foreach entry [dict get $sweep outputs] {
                 lassign $entry output arc risesFirst
+                if {$arc in [dict get $description opposite]} continue
                 set rail [lindex $arcs $arc 1]
                 lappend outputs [dict create output $output arc $arc rail $rail \
                     edge [expr {$risesFirst == $rises ? "rise" : "fall"}] \
@@ -231,7 +233,7 @@ proc ::abtrack::compare::driver {description} {
     foreach sweep [dict get $description sweeps] {
         foreach entry [dict get $sweep outputs] {
             lassign $entry output arc risesFirst
-            if {$output ne $first || !$risesFirst} continue
+            if {$output ne $first || !$risesFirst || $arc in [dict get $description opposite]} continue
             set group [dict get $sweep group]
             set side {}
             dict for {rail value} [dict get $sweep state] {

@@ -62,7 +62,7 @@ proc ::abtrack::analyse::leakage {text count what} {
 # Measure one transient: both edges of one input group, at one grid point.
 # Returns a dict with, for each edge (1 when the group rises, 2 when it
 # falls), the supply energy and the charge of each switching input, and
-# for each output that switches, its delays and slews on both edges.
+# for each arc that switches, its output, delays and slews on both edges.
 proc ::abtrack::analyse::transient {path description sweep vdd ton toff stop load leakages} {
     set inputs [dict get $description inputs]
     set outputs [dict get $description outputs]
@@ -101,13 +101,14 @@ proc ::abtrack::analyse::transient {path description sweep vdd ton toff stop loa
     set result {}
     set edges [list 1 $ton $toff [lindex $leakages 1] 2 $toff $stop [lindex $leakages 0]]
     foreach {edge from to leakage} $edges {
-        set rising 0
+        set rising {}
         foreach entry [dict get $sweep outputs] {
             lassign $entry output arc risesFirst
             if {($edge == 1) == $risesFirst} {
-                incr rising
+                dict set rising $output 1
             }
         }
+        set rising [dict size $rising]
         dict set result energy $edge [::abtrack::measure::energy $times $supplies $vdd \
             $from $to $leakage [expr {$rising * $load}]]
         foreach rail $group {
@@ -116,7 +117,7 @@ proc ::abtrack::analyse::transient {path description sweep vdd ton toff stop loa
         }
     }
 
-    # Measure delay and slew of each output that switches
+    # Measure delay and slew of each arc, from its own rail
     foreach entry [dict get $sweep outputs] {
         lassign $entry output arc risesFirst
         set rail [lindex [dict get $description arcs] $arc 1]
@@ -129,8 +130,8 @@ proc ::abtrack::analyse::transient {path description sweep vdd ton toff stop loa
             set delay [::abtrack::measure::delay $times $input $wave $vdd \
                 [list $inputEdge $outputEdge] $from $to]
             set slew [::abtrack::measure::slew $times $wave $vdd $outputEdge $from $to]
-            dict set result outputs $output $outputEdge [dict create \
-                arc $arc delay $delay slew $slew edge $edge]
+            dict set result arcs $arc $outputEdge [dict create \
+                output $output delay $delay slew $slew edge $edge]
         }
     }
     return $result
@@ -174,7 +175,7 @@ proc ::abtrack::analyse::run {folder setup cell corner} {
         set slewIndex 0
         foreach slew $slews {
             incr slewIndex
-            set ramp [::abtrack::deck::ramp $slew]
+            set ramp [::abtrack::deck::ramp $setup $slew]
             set loadIndex 0
             foreach load $loads {
                 incr loadIndex
@@ -188,9 +189,8 @@ proc ::abtrack::analyse::run {folder setup cell corner} {
                     [list [expr {$before * 1e-9}] [expr {$after * 1e-9}]]]
 
                 # Keep each arc's figures at this point
-                dict for {output edges} [dict get $measured outputs] {
+                dict for {arc edges} [dict get $measured arcs] {
                     dict for {outputEdge values} $edges {
-                        set arc [dict get $values arc]
                         set edge [dict get $values edge]
                         set key [list $arc $slewIndex $loadIndex $outputEdge]
                         dict lappend figures $key [list \

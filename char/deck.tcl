@@ -49,16 +49,30 @@ proc ::abtrack::deck::models {kit corner} {
 }
 
 # Return the time, in seconds, allowed for one edge to settle: twice the
-# full ramp, a fixed nanosecond, and 80 ns for each pF of load. The
+# whole input edge, a fixed nanosecond, and 80 ns for each pF of load. The
 # measurement checks that the outputs did settle, so a window that is too
 # short fails rather than giving a short delay.
 proc ::abtrack::deck::window {ramp load} {
     return [expr {2.0 * $ramp + 1e-9 + 80e-9 * $load / 1e-12}]
 }
 
-# Return the full ramp, in seconds, of a 20% to 80% slew given in ns
-proc ::abtrack::deck::ramp {slew} {
-    return [expr {$slew * 1e-9 / 0.6}]
+# Return the duration, in seconds, of a whole input edge of the setup's
+# waveform at a 20% to 80% slew given in ns
+proc ::abtrack::deck::ramp {setup slew} {
+    return [dict get [::abtrack::setup::edge [dict get $setup waveform] [expr {$slew * 1e-9}]] duration]
+}
+
+# Return the PWL points of one input edge that starts at the parameter
+# start and moves from the level first to the level last, with times in
+# units of the parameter slw, the 20% to 80% slew in seconds
+proc ::abtrack::deck::edge_points {setup start first last} {
+    set points {}
+    foreach point [dict get [::abtrack::setup::edge [dict get $setup waveform] 1.0] points] {
+        lassign $point time share
+        lappend points [format "{%s+%.9g*slw}" $start $time] \
+            [format "{%s+(%s-%s)*%.9g}" $first $last $first $share]
+    }
+    return $points
 }
 
 # Return the data file of one transient
@@ -98,7 +112,7 @@ proc ::abtrack::deck::write {path setup cell corner netlist ports kit} {
     lappend lines ".temp [dict get $corner temp]" ".param vdd=$vdd"
 
     # Parameters of the first transient
-    set params [list "ramp=1e-11" "load=1e-15" "ton=2e-11" "toff=1e-9"]
+    set params [list "slw=1e-11" "load=1e-15" "ton=2e-11" "toff=1e-9"]
     foreach input $inputs {
         lappend params "s_[string tolower $input]=0" "e_[string tolower $input]=0"
     }
@@ -123,7 +137,9 @@ proc ::abtrack::deck::write {path setup cell corner netlist ports kit} {
     }
     foreach input $inputs {
         set node [string tolower $input]
-        lappend lines "v$node $node 0 pwl(0 {s_$node} {ton} {s_$node} {ton+ramp} {e_$node} {toff} {e_$node} {toff+ramp} {s_$node})"
+        set points [list 0 "{s_$node}" \
+            {*}[edge_points $setup ton s_$node e_$node] {*}[edge_points $setup toff e_$node s_$node]]
+        lappend lines "v$node $node 0 pwl([join $points { }])"
     }
     foreach output $outputs {
         set node [string tolower $output]
@@ -152,7 +168,7 @@ proc ::abtrack::deck::write {path setup cell corner netlist ports kit} {
         set slewIndex 0
         foreach slew $slews {
             incr slewIndex
-            set ramp [ramp $slew]
+            set ramp [ramp $setup $slew]
             set loadIndex 0
             foreach load $loads {
                 incr loadIndex
@@ -162,7 +178,7 @@ proc ::abtrack::deck::write {path setup cell corner netlist ports kit} {
                 set toff [expr {$ton + $window}]
                 set stop [expr {$toff + $window}]
                 set step [expr {1e-11 + $ramp / 10.0}]
-                foreach assignment [list "ramp=$ramp" "load=$farads" "ton=$ton" "toff=$toff" {*}$levels] {
+                foreach assignment [list "slw=[format %.6g [expr {$slew * 1e-9}]]" "load=$farads" "ton=$ton" "toff=$toff" {*}$levels] {
                     lappend lines "alterparam $assignment"
                 }
                 lappend lines "reset"

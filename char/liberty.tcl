@@ -189,16 +189,21 @@ proc ::abtrack::liberty::cell {setup cell result} {
                 foreach group {cell_rise rise_transition cell_fall fall_transition} {
                     lappend lines {*}[table $group delay_7x7 $slews $loads [dict get $tables $group] %.5f 16]
                 }
-                lappend lines "            \}" \
-                    "            internal_power () \{" \
-                    "                related_pin : \"$rail\";"
-                if {$when ne ""} {
-                    lappend lines "                when : \"$when\";"
-                }
-                foreach group {rise_power fall_power} {
-                    lappend lines {*}[table $group energy_7x7 $slews $loads [dict get $tables $group] %.6f 16]
-                }
                 lappend lines "            \}"
+
+                # Give the event's energy to the arc from the rail that moves
+                # with the output only, so that an opposite arc adds none
+                if {$index ni [dict get $description opposite]} {
+                    lappend lines "            internal_power () \{" \
+                        "                related_pin : \"$rail\";"
+                    if {$when ne ""} {
+                        lappend lines "                when : \"$when\";"
+                    }
+                    foreach group {rise_power fall_power} {
+                        lappend lines {*}[table $group energy_7x7 $slews $loads [dict get $tables $group] %.6f 16]
+                    }
+                    lappend lines "            \}"
+                }
             }
             incr index
         }

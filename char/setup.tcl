@@ -268,9 +268,10 @@ proc ::abtrack::setup::check_cell {path cell description} {
         incr index
     }
 
-    lassign [sweeps $cell $description] sweeps senses
+    lassign [sweeps $cell $description] sweeps senses opposite
     dict set description sweeps $sweeps
     dict set description senses $senses
+    dict set description opposite $opposite
     return $description
 }
 
@@ -323,14 +324,18 @@ proc ::abtrack::setup::evaluate {function state what} {
 
 # Derive the transients of a cell: one for each input group and each legal
 # state of the other groups in which an output changes. Each output that
-# changes is given to the one arc whose rail is in the group and whose when
-# holds, and the arc's sense follows from the direction of that rail.
+# changes is given, for each rail of the group, to the one arc from that rail
+# whose when holds, so a pair's change is timed from both of its rails, and
+# the arc's sense follows from the direction of its rail. The arc from the
+# rail that moves against the output is an opposite arc: it times the same
+# event as its partner and carries no energy of its own.
 proc ::abtrack::setup::sweeps {cell description} {
     set groups [dict get $description groups]
     set arcs [dict get $description arcs]
     set result {}
     set used {}
     set senses {}
+    set opposite {}
     foreach group $groups {
         set true [lindex $group 0]
         foreach state [dict get $description states] {
@@ -350,31 +355,36 @@ proc ::abtrack::setup::sweeps {cell description} {
                 set after [evaluate $function $raised "$cell $output"]
                 if {$before == $after} continue
 
-                # Find the arc that this change belongs to
-                set found {}
-                set index 0
-                foreach arc $arcs {
-                    lassign $arc name rail when
-                    if {$name eq $output && $rail in $group
-                            && ($when eq "" || [evaluate $when $state "$cell when"])} {
-                        lappend found $index
-                    }
-                    incr index
-                }
-                if {[llength $found] != 1} {
-                    error "$cell: [llength $found] arcs to $output fit a change of $true from [side $state $group]"
-                }
-                set index [lindex $found 0]
-                set rail [lindex $arcs $index 1]
-                set railRises [expr {$rail eq $true}]
+                # Find the arc from each rail of the group
                 set outputRises [expr {$after > $before}]
-                set sense [expr {$railRises == $outputRises ? "positive_unate" : "negative_unate"}]
-                if {[dict exists $senses $index] && [dict get $senses $index] ne $sense} {
-                    error "$cell: the arc to $output from $rail is both positive and negative"
+                foreach rail $group {
+                    set found {}
+                    set index 0
+                    foreach arc $arcs {
+                        lassign $arc name from when
+                        if {$name eq $output && $from eq $rail
+                                && ($when eq "" || [evaluate $when $state "$cell when"])} {
+                            lappend found $index
+                        }
+                        incr index
+                    }
+                    if {[llength $found] != 1} {
+                        error "$cell: [llength $found] arcs to $output from $rail fit a change of $true from [side $state $group]"
+                    }
+                    set index [lindex $found 0]
+                    set railRises [expr {$rail eq $true}]
+                    set sense [expr {$railRises == $outputRises ? "positive_unate" : "negative_unate"}]
+                    if {[dict exists $senses $index] && [dict get $senses $index] ne $sense} {
+                        error "$cell: the arc to $output from $rail is both positive and negative"
+                    }
+                    depends $cell $description $output $rail $group $state
+                    dict set senses $index $sense
+                    dict set used $index 1
+                    if {[llength $group] == 2 && $railRises != $outputRises} {
+                        dict set opposite $index 1
+                    }
+                    lappend outputs [list $output $index $outputRises]
                 }
-                dict set senses $index $sense
-                dict set used $index 1
-                lappend outputs [list $output $index $outputRises]
             }
             if {[llength $outputs] > 0} {
                 lappend result [dict create group $group state $state outputs $outputs]
@@ -419,7 +429,33 @@ proc ::abtrack::setup::sweeps {cell description} {
         incr index
     }
 
-    return [list $result $senses]
+    return [list $result $senses [lsort -integer [dict keys $opposite]]]
+}
+
+# Raise an error unless an output's function moves with one rail of a group
+# alone, for some level of the other rail. Static timing holds the side rails
+# by case analysis and keeps an arc only where the function depends on its
+# rail, so each rail of a pair must appear in the function beside its
+# partner. Between two legal states such a move always has the arc's sense.
+proc ::abtrack::setup::depends {cell description output rail group state} {
+    set function [dict get $description functions $output]
+    set partners [lsearch -all -inline -exact -not $group $rail]
+    set levels [expr {[llength $partners] == 0 ? {{}} : {0 1}}]
+    foreach level $levels {
+        set low $state
+        foreach partner $partners {
+            dict set low $partner $level
+        }
+        set high $low
+        dict set low $rail 0
+        dict set high $rail 1
+        set change [expr {[evaluate $function $high "$cell $output"] - [evaluate $function $low "$cell $output"]}]
+        if {$change != 0} {
+            return
+        }
+    }
+    set held [expr {[llength $partners] == 0 ? "" : " for either level of [join $partners { }]"}]
+    error "$cell: $output does not follow $rail with [side $state $group]$held, so static timing would drop the arc from $rail"
 }
 
 # Describe a state without one group, for messages

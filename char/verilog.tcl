@@ -5,7 +5,8 @@ namespace eval ::abtrack::verilog {
 }
 
 # Write a cell's functional model, with specify delays taken from the
-# Liberty tables at the setup's stated point
+# Liberty tables at the setup's stated point. An arc with a when becomes a
+# state-dependent path under the same condition.
 proc ::abtrack::verilog::write {path setup cell result} {
     set description [dict get $setup cells $cell]
     set corner [dict get $setup verilog_corner]
@@ -43,7 +44,8 @@ proc ::abtrack::verilog::write {path setup cell result} {
             set tables [dict get $result arcs $index]
             set rise [lindex [dict get $tables cell_rise] $slewIndex-1 $loadIndex-1]
             set fall [lindex [dict get $tables cell_fall] $slewIndex-1 $loadIndex-1]
-            lappend lines [format "        (%s => %s) = (%.4f, %.4f);" $rail $output $rise $fall]
+            set condition [expr {$when eq "" ? "" : "if ([string map {! ~} $when]) "}]
+            lappend lines [format "        %s(%s => %s) = (%.4f, %.4f);" $condition $rail $output $rise $fall]
             incr index
         }
         lappend lines "    endspecify"

@@ -194,3 +194,8 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - medium
      - The report's least width is the graph solved with the pins released, and a cross-check counts the gate columns of both rows, the diffusions between them and the breaks.
      - tests/widths.test counts the least width of abtrack_hv__inv_1 and abtrack_hv__dcvs_xor2_1 from the kit's rules and compares it with the span in their reports.
+   * - I26
+     - Transistors took 153% of STA's greatest delay and 74% of its least with lagging complement rails.
+     - high
+     - Arcs from both rails, one side state per arc, inv_1's edge as input, 0.80 um output pfets.
+     - sta_late and sta_early rows.

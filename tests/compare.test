@@ -514,8 +514,8 @@ namespace eval ::compareTest {
             supplies {VGND VNB VPB VPWR}
             inputs {A A_N}
             pairs {A A_N}
-            functions {X A X_N A_N}
-            arcs {{X A {}} {X_N A_N {}}}
+            functions {X {A & !A_N} X_N {A_N & !A}}
+            arcs {{X A {}} {X A_N {}} {X_N A_N {}} {X_N A {}}}
         }]
     } -result {0 1 0 1}
 

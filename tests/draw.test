@@ -83,7 +83,7 @@ test draw-1.1 {dcvs_xor2_1 drawn twice, a second apart, gives the same bytes and
     draw_test::run $script $second
     set text [draw_test::read_bytes $first]
     list [expr {$text eq [draw_test::read_bytes $second]}] [regexp -line {^timestamp 1700000000$} $text] \
-        [regexp -line {^string MASKHINTS_NSDM 0 -38 1656 203$} $text]
+        [regexp -line {^string MASKHINTS_NSDM 0 -38 1748 203$} $text]
 } -cleanup {
     draw_test::clean
 } -result {1 1 1}

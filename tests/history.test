@@ -259,7 +259,7 @@ namespace eval ::historyTest {
         set table [liberty_table $liberty abtrack_hd__dcvs_xor2_1 X A_N B fall]
         set point [interpolate $table 0.2 0.01]
         list [format %.1f [expr {[dict get $point value] * 1e3}]] [dict get $point slews] [dict get $point loads]
-    } -result {281.2 {0.1223 0.2819} {0.0071 0.0172}}
+    } -result {294.8 {0.1223 0.2819} {0.0071 0.0172}}
 
     test history-4.2 {the table of the right pin, related pin, when and edge is read} -body {
         dict get [liberty_table [committed small.lib] abtrack_hd__dcvs_xor2_1 X A_N B fall] rows

@@ -157,11 +157,11 @@ namespace eval ::marginTest {
 
     test margin-1.1 {the keepers of dcvs_xor2_1 are its four fingers} -body {
         keepers [subcircuit [extractedNetlist dcvs_xor2_1]]
-    } -result {X3 X6 X9 X11}
+    } -result {X3 X6 X7 X9}
 
     test margin-1.2 {the keepers of dcvs_ao21_1 are its four fingers} -body {
         keepers [subcircuit [extractedNetlist dcvs_ao21_1]]
-    } -result {X9 X11 X12 X16}
+    } -result {X8 X10 X11 X16}
 
     test margin-1.3 {a netlist without a keeper pair fails} -body {
         keepers [subcircuit [committed no_keeper_pair.spice]]
@@ -249,7 +249,7 @@ namespace eval ::marginTest {
             }
         }
         list [llength $copy] [llength $doubled] $differences
-    } -result {116 116 {}}
+    } -result {117 117 {}}
 
     test margin-3.2 {a copy is renamed and keeps the ports} -body {
         set netlist [subcircuit [extractedNetlist dcvs_xor2_1]]
@@ -445,7 +445,7 @@ namespace eval ::marginTest {
         set ratio [expr {[dict get $doubled margin] > 0
             ? double([dict get $drawn margin]) / [dict get $doubled margin] : Inf}]
         list [dict get $doubled keepers] [expr {abs($ratio - 2) <= 0.2}]
-    } -result {{X3 X6 X9 X11} 1}
+    } -result {{X3 X6 X7 X9} 1}
 
     # Run the plain deck of tests/cases/margin/crosscheck.sp with each cell
     # at its margin and at the next factor of the list. Each entry is an

@@ -88,11 +88,11 @@ namespace eval ::sizingTest {
 
     test sizing-1.1 {the roles of dcvs_xor2_1} -body {
         byRole [rolesOf dcvs_xor2_1]
-    } -result {keeper {X3 X6 X9 X11} tree {X0 X1 X2 X4 X8 X10 X12 X13 X14 X15 X16 X17 X18 X19 X21 X22} output_nfet {X7 X23} output_pfet {X5 X20}}
+    } -result {keeper {X3 X6 X7 X9} tree {X0 X1 X2 X4 X5 X8 X12 X13 X14 X16 X17 X18 X19 X20 X21 X22} output_nfet {X15 X23} output_pfet {X10 X11}}
 
     test sizing-1.2 {the roles of dcvs_ao21_1} -body {
         byRole [rolesOf dcvs_ao21_1]
-    } -result {keeper {X9 X11 X12 X16} tree {X0 X1 X2 X5 X6 X7 X10 X13 X14 X15 X17 X18} output_nfet {X3 X19} output_pfet {X4 X8}}
+    } -result {keeper {X8 X10 X11 X16} tree {X0 X1 X2 X4 X5 X6 X9 X12 X14 X15 X17 X18} output_nfet {X3 X19} output_pfet {X7 X13}}
 
     test sizing-1.3 {a pfet gated by an input fits no role} -body {
         classify [::abtrack::margin::subcircuit [committed stray_pfet.spice]] {A A_N B B_N} {X X_N}
@@ -127,21 +127,21 @@ namespace eval ::sizingTest {
             }
         }
         list [changed $drawn $resized] $wrong
-    } -result {{X0 X1 X2 X5 X6 X7 X10 X13 X14 X15 X17 X18} {}}
+    } -result {{X0 X1 X2 X4 X5 X6 X9 X12 X14 X15 X17 X18} {}}
 
     test sizing-2.2 {scaling the output nfets leaves keepers, trees and output pfets as drawn} -body {
         set drawn [cell dcvs_xor2_1]
         set resized [resize $drawn [rolesOf dcvs_xor2_1] {output_nfet 2}]
         list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X23 *}] \
             [expr {[dict get $resized ports] eq [dict get $drawn ports]}]
-    } -result {{X7 X23} {X23 VGND nx X VNB sky130_fd_pr__nfet_01v8 ad=0.2405 pd=2.04 as=0.338 ps=3.64 w=1.3 l=0.15} 1}
+    } -result {{X15 X23} {X23 VGND nx X VNB sky130_fd_pr__nfet_01v8 ad=0.2405 pd=2.04 as=0.338 ps=3.64 w=1.3 l=0.15} 1}
 
     test sizing-2.3 {a keeper model changes the keepers alone} -body {
         set drawn [cell dcvs_xor2_1]
         set resized [resize $drawn [rolesOf dcvs_xor2_1] {keeper 1.5} sky130_fd_pr__pfet_01v8]
-        list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X11 *}] \
-            [lsearch -inline -glob [dict get $resized lines] {X20 *}]
-    } -result {{X3 X6 X9 X11} {X11 nxn nx VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.100245 pd=1.1475 as=0.14595 ps=1.4325 w=0.7425 l=0.15} {X20 X_N nxn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1638 pd=1.78 as=0.1638 ps=1.78 w=0.63 l=0.15}}
+        list [changed $drawn $resized] [lsearch -inline -glob [dict get $resized lines] {X9 *}] \
+            [lsearch -inline -glob [dict get $resized lines] {X10 *}]
+    } -result {{X3 X6 X7 X9} {X9 nxn nx VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.100245 pd=1.1475 as=0.177825 ps=1.6875 w=0.7425 l=0.15} {X10 X_N nxn VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.208 pd=2.12 as=0.208 ps=2.12 w=0.8 l=0.15}}
 
     test sizing-2.4 {factor 1 on every role gives the drawn lines} -body {
         set drawn [cell dcvs_ao21_1]
@@ -158,27 +158,28 @@ namespace eval ::sizingTest {
 
     test sizing-2.7 {a lone tree factor replaces the tree factor of B1 alone} -body {
         set resized [resize [cell dcvs_ao21_1] [rolesOf dcvs_ao21_1] {tree 1.5 lone_tree 2}]
-        list [param $resized X0 w] [param $resized X1 w] [param $resized X15 w] [param $resized X9 w]
+        list [param $resized X0 w] [param $resized X1 w] [param $resized X15 w] [param $resized X8 w]
     } -result {0.975 1.3 1.3 0.42}
 
     # Each keeper of dcvs_xor2_1 is two 0.495 um fingers, which 0.75 would
     # take to 0.37 um. X6 runs the other way round from X3, so its source
     # junction joins X3's drain: ad is 0.75 (0.1287 + 0.06683) and as is
-    # 0.75 (0.06683 + 0.06683).
+    # 0.75 (0.06683 + 0.06683). X9 joins X7 in the same way.
     test sizing-2.8 {fingers taken under 0.42 um are joined into one device} -body {
         set drawn [cell dcvs_xor2_1]
         set resized [resize $drawn [rolesOf dcvs_xor2_1] {keeper 0.75}]
         list [llength [dict get $drawn lines]] [llength [dict get $resized lines]] \
             [lsearch -inline -glob [dict get $resized lines] {X3 *}] \
-            [lsearch -inline -glob [dict get $resized lines] {X6 *}] [param $resized X9 w]
-    } -result {116 114 {X3 VPWR nxn nx VPB sky130_fd_pr__pfet_01v8_hvt ad=0.146647 pd=1.70625 as=0.100245 ps=1.1475 w=0.7425 l=0.15} {} 0.7425}
+            [lsearch -inline -glob [dict get $resized lines] {X6 *}] [param $resized X7 w] \
+            [lsearch -inline -glob [dict get $resized lines] {X9 *}]
+    } -result {117 115 {X3 VPWR nxn nx VPB sky130_fd_pr__pfet_01v8_hvt ad=0.146647 pd=1.70625 as=0.100245 ps=1.1475 w=0.7425 l=0.15} {} 0.7425 {}}
 
     # Candidate sizes from the widths of commit 4adaa61
 
     test sizing-2.9 {each role of the drawn cells has one width} -body {
         list [role_widths [cell dcvs_xor2_1] [rolesOf dcvs_xor2_1]] \
             [role_widths [cell dcvs_ao21_1] [rolesOf dcvs_ao21_1]]
-    } -result {{tree 1.3 keeper 0.99 output_pfet 0.63 output_nfet 0.65} {tree 1.3 lone_tree 1.3 output_nfet 0.65 output_pfet 0.63 keeper 0.84}}
+    } -result {{tree 1.3 keeper 0.99 output_pfet 0.8 output_nfet 0.65} {tree 1.3 lone_tree 1.3 output_nfet 0.65 output_pfet 0.8 keeper 0.84}}
 
     test sizing-2.10 {a candidate's factors give the sizes of commit 4adaa61 times its factors} -body {
         set result {}
@@ -262,8 +263,8 @@ namespace eval ::sizingTest {
             lappend devices [dict get $device name]
             lappend models [dict get $device model]
         }
-        list $devices [lsort -unique $models] $wires [lsearch -inline -glob [dict get $target lines] {X5 *}]
-    } -result {{X0 X1 X2 X3 X4 X5 X7 X9 X10 X13 X14 X17 X20 X23} {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} 92 {X5 VPWR nx X VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.0826278 pd=0.810992 as=0.1391 ps=1.51159 w=0.535 l=0.5}}
+        list $devices [lsort -unique $models] $wires [lsearch -inline -glob [dict get $target lines] {X10 *}]
+    } -result {{X0 X1 X2 X3 X4 X5 X7 X8 X10 X11 X12 X13 X15 X23} {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5} 93 {X10 X_N nxn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.1768 pd=1.802 as=0.1768 ps=1.802 w=0.68 l=0.5}}
 
     # X3 runs from VPWR to nx and X6 from nx to VPWR, so X6's source
     # junction joins X3's drain
@@ -290,7 +291,7 @@ namespace eval ::sizingTest {
         set template [::abtrack::template::load [file join $root templates hd.tcl]]
         list [row_slack [file join $root cells abtrack_hd__dcvs_xor2_1.mag] $template] \
             [row_slack [file join $root cells abtrack_hd__dcvs_ao21_1.mag] $template]
-    } -result {{nfet 0.0 pfet 4.665} {nfet 0.14 pfet 4.145}}
+    } -result {{nfet 0.0 pfet 5.125} {nfet 0.14 pfet 4.145}}
 
     test sizing-4.3 {doubled output nfets add two nfet fingers, and wider keepers and output pfets in the band add none} -body {
         set template [::abtrack::template::load [file join $root templates hd.tcl]]
@@ -298,7 +299,7 @@ namespace eval ::sizingTest {
         set roles [rolesOf dcvs_xor2_1]
         set mag [file join $root cells abtrack_hd__dcvs_xor2_1.mag]
         set doubled [extra_sites $drawn [resize $drawn $roles {output_nfet 2}] $mag $template]
-        set wider [extra_sites $drawn [resize $drawn $roles {keeper 1.5 output_pfet 1.5}] $mag $template]
+        set wider [extra_sites $drawn [resize $drawn $roles {keeper 1.5 output_pfet 1.2}] $mag $template]
         list [dict get $doubled added] [dict get $doubled sites] [dict get $wider added] [dict get $wider sites]
     } -result {{nfet 2 pfet 0} 3 {nfet 0 pfet 0} 0}
 

@@ -78,7 +78,7 @@ namespace eval ::specifyTest {
         return $value
     }
 
-    # Return the Liberty delays of a cell's arcs as rail output rise fall
+    # Return the Liberty delays of a cell's arcs as rail output when rise fall
     proc liberty_delays {path cell slewIndex loadIndex} {
         set cellText [block [read_text $path] "cell \\(\"$cell\"\\) *\\\{" "cell $cell"]
         set result {}
@@ -89,7 +89,9 @@ namespace eval ::specifyTest {
                 if {![regexp {related_pin\s*:\s*"([^"]+)"} $timing -> rail]} {
                     error "$cell $pin: a timing group has no related_pin"
                 }
-                lappend result [list $rail $pin \
+                set when {}
+                regexp {\mwhen\s*:\s*"([^"]+)"} $timing -> when
+                lappend result [list $rail $pin $when \
                     [entry $timing cell_rise $slewIndex $loadIndex] \
                     [entry $timing cell_fall $slewIndex $loadIndex]]
             }
@@ -97,20 +99,26 @@ namespace eval ::specifyTest {
         return $result
     }
 
-    # Return the specify delays of a Verilog model as rail output rise fall
+    # Return the specify delays of a Verilog model as rail output when rise
+    # fall, where when is the path's condition in Liberty's syntax
     proc verilog_delays {path} {
+        set pattern {^\s*(?:if\s*\(([^()]*)\)\s*)?\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),([^)]+)\);\s*$}
         set text [read_text $path]
         set result {}
-        foreach {line rail output rise fall} [regexp -all -inline -line \
-                {^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),([^)]+)\);\s*$} $text] {
-            lappend result [list $rail $output [string trim $rise] [string trim $fall]]
-        }
         foreach line [split $text \n] {
-            if {[regexp {=>} $line] && ![regexp {^\s*\(\w+\s*=>\s*\w+\)\s*=\s*\([^,]+,[^)]+\);\s*$} $line]} {
+            if {![regexp {=>} $line]} continue
+            if {![regexp $pattern $line -> condition rail output rise fall]} {
                 error "$path: cannot read '$line'"
             }
+            lappend result [list $rail $output [string map {~ !} [string trim $condition]] \
+                [string trim $rise] [string trim $fall]]
         }
         return $result
+    }
+
+    # Return the key of an arc, its rail, output and when
+    proc key {rail output when} {
+        return [expr {$when eq "" ? "$rail=>$output" : "$rail=>$output if $when"}]
     }
 
     # Compare both lists and return the differences.
@@ -120,22 +128,22 @@ namespace eval ::specifyTest {
         set problems {}
         set seen {}
         foreach arc $verilogDelays {
-            lassign $arc rail output rise fall
-            set key "$rail=>$output"
+            lassign $arc rail output when rise fall
+            set key [key $rail $output $when]
             if {$key in $seen} {
                 lappend problems "$key is given twice in Verilog"
             }
             lappend seen $key
         }
         foreach arc $libertyDelays {
-            lassign $arc rail output rise fall
-            set key "$rail=>$output"
+            lassign $arc rail output when rise fall
+            set key [key $rail $output $when]
             set index [lsearch -exact $seen $key]
             if {$index < 0} {
                 lappend problems "$key has no Verilog delay"
                 continue
             }
-            lassign [lindex $verilogDelays $index] - - verilogRise verilogFall
+            lassign [lindex $verilogDelays $index] - - - verilogRise verilogFall
             foreach {edge table given} [list rise $rise $verilogRise fall $fall $verilogFall] {
                 if {![string is double -strict $given] || abs($given - $table) > 0.00005 + 1e-12} {
                     lappend problems "$key $edge is $given in Verilog and $table in Liberty"
@@ -171,7 +179,7 @@ namespace eval ::specifyTest {
     test specify-1.4 {the committed cells have as many Verilog delays as Liberty arcs} -body {
         lassign $point slewIndex loadIndex
         llength [liberty_delays $liberty abtrack_hd__dcvs_ao21_1 $slewIndex $loadIndex]
-    } -result 6
+    } -result 20
 
     # Cases just past the rounding, and swapped or missing delays
 
@@ -199,7 +207,23 @@ namespace eval ::specifyTest {
 
     test specify-2.6 {a row of a table is an input slew and a column a load} -body {
         list [liberty_delays $small cell_a 2 1] [liberty_delays $small cell_a 1 2]
-    } -result {{{A Y 0.05100 0.05100}} {{A Y 0.05010 0.05010}}}
+    } -result {{{A Y {} 0.05100 0.05100}} {{A Y {} 0.05010 0.05010}}}
+
+    # Arcs under a when, with each condition in its own path
+
+    set conditional [file join $cases conditional.lib]
+
+    test specify-2.7 {a delay under each condition of its own arc passes} -body {
+        check $conditional cell_c [file join $cases conditional.v]
+    } -result ok
+
+    test specify-2.8 {delays of two conditions swapped fail} -body {
+        check $conditional cell_c [file join $cases conditional_swapped.v]
+    } -result {{A=>Y if B rise is 0.2000 in Verilog and 0.10000 in Liberty} {A=>Y if B fall is 0.2100 in Verilog and 0.11000 in Liberty} {A=>Y if !B rise is 0.1000 in Verilog and 0.20000 in Liberty} {A=>Y if !B fall is 0.1100 in Verilog and 0.21000 in Liberty}}
+
+    test specify-2.9 {a path with no condition for an arc under a when fails} -body {
+        check $conditional cell_c [file join $cases conditional_plain.v]
+    } -result {{A=>Y if B has no Verilog delay} {A=>Y if !B has no Verilog delay} {1 Verilog delays for 2 Liberty arcs}}
 
     # Missing and garbled inputs
 

@@ -26,14 +26,14 @@ foreach {x y} {35 103  129 103  223 103  313 55  427 103  511 119  595 103  679 
 # Draw pfet row
 # The X_N output pfet is taller than the keepers beside it, so the shared
 # VPWR diffusion steps up 15 units clear of the first keeper's poly.
-draw::rect pdiff 27 371 159 497
+draw::rect pdiff 27 337 159 497
 draw::rect pdiff 124 413 508 497
-draw::gate scpmoshvt 79 371 497
+draw::gate scpmoshvt 79 337 497
 foreach x {174 258 342 426} {
     draw::gate scpmoshvt $x 413 497
 }
-draw::rect pdiff 1363 371 1509 497
-draw::gate scpmoshvt 1415 371 497
+draw::rect pdiff 1363 337 1509 497
+draw::gate scpmoshvt 1415 337 497
 foreach {x y} {35 383  35 451  124 428  214 428  298 428  382 428  466 428
                1371 383  1371 451  1463 383  1463 451} {
     draw::contact pdiffc $x $y
@@ -42,14 +42,21 @@ foreach {x y} {35 383  35 451  124 428  214 428  298 428  382 428  466 428
 # Draw gate pads
 # The X_N pad is wider on its right, so that the nxn met1 above its contact
 # stays clear of an mcon on the X_N pin at the cell edge.
-foreach {x1 x2} {75 141  183 297  471 585  639 753  899 953  995 1109  1151 1205
+foreach {x1 x2} {75 141  471 585  639 753  899 953  995 1109  1151 1205
                  1247 1361  1403 1457} {
     draw::rect poly $x1 199 $x2 265
 }
+
+# Draw the B1_N pad
+# A low bar joins both B1_N gates and the contact sits at its right end,
+# with 0.08 um of poly on its sides and 0.05 um above, so that the pfet
+# gate link over the bar keeps 0.21 um from it.
+draw::rect poly 183 199 297 229
+draw::rect poly 246 205 312 259
 foreach x {79 183 267 471 555 639 723 911 995 1079 1163 1247 1331 1415} {
     draw::rect poly $x 177 [expr {$x + 30}] 199
 }
-foreach x {91 223 511 679 909 1035 1161 1287 1413} {
+foreach x {91 262 511 679 909 1035 1161 1287 1413} {
     draw::contact polycont $x 215
 }
 
@@ -57,15 +64,19 @@ foreach x {91 223 511 679 909 1035 1161 1287 1413} {
 # The nxn line of the X_N output rises from its pad to the X_N pfet and
 # feeds the keeper fingers of nx through a bar under the row. The keeper
 # fingers of nxn share a pad of their own.
-draw::rect poly 79 265 109 345
-draw::rect poly 79 322 288 352
-draw::rect poly 174 352 204 387
-draw::rect poly 258 352 288 387
+# Under the 0.8 um X_N pfet the bar would pass 0.135 um over the X_N pad,
+# short of poly.2, so the poly fills that gap. The bar steps up 0.045 um past
+# the X_N pfet to clear the B1_N contact.
+draw::rect poly 79 265 141 322
+draw::rect poly 79 292 204 322
+draw::rect poly 174 301 288 331
+draw::rect poly 174 331 204 387
+draw::rect poly 258 331 288 387
 draw::rect poly 342 307 456 361
 draw::rect poly 342 361 372 387
 draw::rect poly 426 361 456 387
 draw::contact polycont 382 317
-draw::rect poly 1415 265 1445 345
+draw::rect poly 1415 265 1445 311
 
 # Draw ground columns
 foreach x {129 867 1203 1371} {

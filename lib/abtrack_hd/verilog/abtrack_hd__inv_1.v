@@ -9,7 +9,7 @@ module abtrack_hd__inv_1 (A, Y);
     output Y;
     assign Y = ~A;
     specify
-        (A => Y) = (0.1355, 0.0814);
+        (A => Y) = (0.1476, 0.0829);
     endspecify
 endmodule
 `endcelldefine

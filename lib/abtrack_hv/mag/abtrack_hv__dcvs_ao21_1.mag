@@ -22,10 +22,10 @@ rect 2782 107 2882 285
 rect 2938 107 3038 285
 rect 3094 107 3194 285
 << mvpmos >>
-rect 172 621 272 727
+rect 172 592 272 727
 rect 340 586 440 727
 rect 606 586 706 727
-rect 3094 621 3194 727
+rect 3094 592 3194 727
 << mvndiff >>
 rect 30 247 172 285
 rect 30 213 127 247
@@ -147,15 +147,21 @@ rect 3194 145 3295 179
 rect 3329 145 3337 179
 rect 3194 107 3337 145
 << mvpdiff >>
-rect 30 691 172 727
-rect 30 657 127 691
-rect 161 657 172 691
-rect 30 621 172 657
-rect 272 691 340 727
-rect 272 657 295 691
-rect 329 657 340 691
-rect 272 621 340 657
-rect 287 586 340 621
+rect 30 711 172 727
+rect 30 677 127 711
+rect 161 677 172 711
+rect 30 643 172 677
+rect 30 609 127 643
+rect 161 609 172 643
+rect 30 592 172 609
+rect 272 711 340 727
+rect 272 677 295 711
+rect 329 677 340 711
+rect 272 643 340 677
+rect 272 609 295 643
+rect 329 609 340 643
+rect 272 592 340 609
+rect 287 586 340 592
 rect 440 708 493 727
 rect 440 674 451 708
 rect 485 674 493 708
@@ -176,15 +182,21 @@ rect 751 674 759 708
 rect 706 640 759 674
 rect 706 606 717 640
 rect 751 606 759 640
-rect 819 691 3094 727
-rect 819 657 827 691
-rect 861 657 3094 691
-rect 819 621 3094 657
-rect 3194 691 3337 727
-rect 3194 657 3295 691
-rect 3329 657 3337 691
-rect 3194 621 3337 657
 rect 706 586 759 606
+rect 819 711 3094 727
+rect 819 677 827 711
+rect 861 677 3094 711
+rect 819 643 3094 677
+rect 819 609 827 643
+rect 861 609 3094 643
+rect 819 592 3094 609
+rect 3194 711 3337 727
+rect 3194 677 3295 711
+rect 3329 677 3337 711
+rect 3194 643 3337 677
+rect 3194 609 3295 643
+rect 3329 609 3337 643
+rect 3194 592 3337 609
 << mvndiffc >>
 rect 127 213 161 247
 rect 127 145 161 179
@@ -221,22 +233,26 @@ rect 3049 145 3083 179
 rect 3295 213 3329 247
 rect 3295 145 3329 179
 << mvpdiffc >>
-rect 127 657 161 691
-rect 295 657 329 691
+rect 127 677 161 711
+rect 127 609 161 643
+rect 295 677 329 711
+rect 295 609 329 643
 rect 451 674 485 708
 rect 451 606 485 640
 rect 561 674 595 708
 rect 561 606 595 640
 rect 717 674 751 708
 rect 717 606 751 640
-rect 827 657 861 691
-rect 3295 657 3329 691
+rect 827 677 861 711
+rect 827 609 861 643
+rect 3295 677 3329 711
+rect 3295 609 3329 643
 << poly >>
 rect 172 727 272 753
 rect 340 727 440 753
 rect 606 727 706 753
 rect 3094 727 3194 753
-rect 172 424 272 621
+rect 172 424 272 592
 rect 172 390 205 424
 rect 239 390 272 424
 rect 172 285 272 390
@@ -296,7 +312,7 @@ rect 2938 424 3038 440
 rect 2938 390 2971 424
 rect 3005 390 3038 424
 rect 2938 285 3038 390
-rect 3094 424 3194 621
+rect 3094 424 3194 592
 rect 3094 390 3127 424
 rect 3161 390 3194 424
 rect 3094 285 3194 390
@@ -369,10 +385,12 @@ rect 3137 797 3199 831
 rect 3233 797 3295 831
 rect 3329 797 3391 831
 rect 3425 797 3456 831
-rect 127 691 161 743
-rect 127 247 161 657
-rect 295 691 329 797
-rect 295 605 329 657
+rect 127 711 161 743
+rect 127 643 161 677
+rect 127 247 161 609
+rect 295 711 329 797
+rect 295 643 329 677
+rect 295 576 329 609
 rect 451 708 485 743
 rect 451 640 485 674
 rect 205 424 239 440
@@ -388,9 +406,11 @@ rect 639 424 673 440
 rect 373 350 407 390
 rect 639 374 673 390
 rect 717 350 751 606
-rect 827 691 861 797
-rect 827 605 861 657
-rect 3295 691 3329 743
+rect 827 711 861 797
+rect 827 643 861 677
+rect 827 576 861 609
+rect 3295 711 3329 743
+rect 3295 643 3329 677
 rect 799 424 833 464
 rect 799 374 833 390
 rect 955 424 989 464
@@ -464,7 +484,7 @@ rect 2893 91 2927 145
 rect 3049 247 3083 301
 rect 3049 179 3083 213
 rect 3049 17 3083 145
-rect 3295 247 3329 657
+rect 3295 247 3329 609
 rect 3295 179 3329 213
 rect 3295 91 3329 145
 rect 0 -17 31 17

@@ -26,10 +26,10 @@ rect 3034 107 3134 285
 rect 3190 107 3290 285
 rect 3346 107 3446 285
 << mvpmos >>
-rect 172 621 272 727
+rect 172 592 272 727
 rect 340 560 440 727
 rect 606 560 706 727
-rect 3346 621 3446 727
+rect 3346 592 3446 727
 << mvndiff >>
 rect 30 247 172 285
 rect 30 213 127 247
@@ -165,15 +165,21 @@ rect 3446 145 3487 179
 rect 3521 145 3529 179
 rect 3446 107 3529 145
 << mvpdiff >>
-rect 30 691 172 727
-rect 30 657 127 691
-rect 161 657 172 691
-rect 30 621 172 657
-rect 272 691 340 727
-rect 272 657 295 691
-rect 329 657 340 691
-rect 272 621 340 657
-rect 287 560 340 621
+rect 30 711 172 727
+rect 30 677 127 711
+rect 161 677 172 711
+rect 30 643 172 677
+rect 30 609 127 643
+rect 161 609 172 643
+rect 30 592 172 609
+rect 272 711 340 727
+rect 272 677 295 711
+rect 329 677 340 711
+rect 272 643 340 677
+rect 272 609 295 643
+rect 329 609 340 643
+rect 272 592 340 609
+rect 287 560 340 592
 rect 440 695 493 727
 rect 440 661 451 695
 rect 485 661 493 695
@@ -194,15 +200,21 @@ rect 751 661 759 695
 rect 706 627 759 661
 rect 706 593 717 627
 rect 751 593 759 627
-rect 819 691 3346 727
-rect 819 657 2667 691
-rect 2701 657 3346 691
-rect 819 621 3346 657
-rect 3446 691 3529 727
-rect 3446 657 3487 691
-rect 3521 657 3529 691
-rect 3446 621 3529 657
 rect 706 560 759 593
+rect 819 711 3346 727
+rect 819 677 2667 711
+rect 2701 677 3346 711
+rect 819 643 3346 677
+rect 819 609 2667 643
+rect 2701 609 3346 643
+rect 819 592 3346 609
+rect 3446 711 3529 727
+rect 3446 677 3487 711
+rect 3521 677 3529 711
+rect 3446 643 3529 677
+rect 3446 609 3487 643
+rect 3521 609 3529 643
+rect 3446 592 3529 609
 << mvndiffc >>
 rect 127 213 161 247
 rect 127 145 161 179
@@ -243,22 +255,26 @@ rect 3301 145 3335 179
 rect 3487 213 3521 247
 rect 3487 145 3521 179
 << mvpdiffc >>
-rect 127 657 161 691
-rect 295 657 329 691
+rect 127 677 161 711
+rect 127 609 161 643
+rect 295 677 329 711
+rect 295 609 329 643
 rect 451 661 485 695
 rect 451 593 485 627
 rect 561 661 595 695
 rect 561 593 595 627
 rect 717 661 751 695
 rect 717 593 751 627
-rect 2667 657 2701 691
-rect 3487 657 3521 691
+rect 2667 677 2701 711
+rect 2667 609 2701 643
+rect 3487 677 3521 711
+rect 3487 609 3521 643
 << poly >>
 rect 172 727 272 753
 rect 340 727 440 753
 rect 606 727 706 753
 rect 3346 727 3446 753
-rect 172 424 272 621
+rect 172 424 272 592
 rect 172 390 205 424
 rect 239 390 272 424
 rect 172 285 272 390
@@ -334,7 +350,7 @@ rect 3190 424 3290 440
 rect 3190 390 3223 424
 rect 3257 390 3290 424
 rect 3190 285 3290 390
-rect 3346 424 3446 621
+rect 3346 424 3446 592
 rect 3346 390 3379 424
 rect 3413 390 3446 424
 rect 3346 285 3446 390
@@ -417,10 +433,12 @@ rect 3329 797 3391 831
 rect 3425 797 3487 831
 rect 3521 797 3583 831
 rect 3617 797 3648 831
-rect 127 691 161 743
-rect 127 247 161 657
-rect 295 691 329 797
-rect 295 605 329 657
+rect 127 711 161 743
+rect 127 643 161 677
+rect 127 247 161 609
+rect 295 711 329 797
+rect 295 643 329 677
+rect 295 576 329 609
 rect 451 695 485 743
 rect 451 627 485 661
 rect 205 424 239 440
@@ -433,7 +451,7 @@ rect 561 627 595 661
 rect 561 544 595 593
 rect 717 695 751 743
 rect 717 627 751 661
-rect 2667 691 2701 797
+rect 2667 711 2701 797
 rect 639 424 673 440
 rect 639 350 673 390
 rect 516 247 550 301
@@ -463,8 +481,10 @@ rect 2287 374 2321 390
 rect 2443 424 2477 538
 rect 2443 374 2477 390
 rect 2599 424 2633 612
-rect 2667 605 2701 657
-rect 3487 691 3521 743
+rect 2667 643 2701 677
+rect 2667 576 2701 609
+rect 3487 711 3521 743
+rect 3487 643 3521 677
 rect 2599 374 2633 390
 rect 2755 424 2789 440
 rect 2755 374 2789 390
@@ -526,7 +546,7 @@ rect 3145 91 3179 145
 rect 3301 247 3335 301
 rect 3301 179 3335 213
 rect 3301 17 3335 145
-rect 3487 247 3521 657
+rect 3487 247 3521 609
 rect 3487 179 3521 213
 rect 3487 91 3521 145
 rect 0 -17 31 17

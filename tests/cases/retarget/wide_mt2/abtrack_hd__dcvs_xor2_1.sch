@@ -129,7 +129,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 60 0 1 {name=l5 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 -120 0 0 {name=MP3
-W=0.63
+W=0.80
 L=0.15
 nf=1
 mult=1
@@ -148,7 +148,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 60 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1340 -120 0 0 {name=MP4
-W=0.63
+W=0.80
 L=0.15
 nf=1
 mult=1

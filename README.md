@@ -21,7 +21,7 @@ Magic Tcl scripts in cells/draw/ draw dcvs_xor2_1 and dcvs_ao21_1, and cells/dra
 |---|---|---|---|
 | abtrack_hd__inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites |
 | abtrack_hd__tap_1 | ties the nwell to VPWR and the substrate to VGND | VGND VPWR | 1 site |
-| abtrack_hd__dcvs_xor2_1 | X = A ^ B, X_N = !X | A A_N B B_N VGND VNB VPB VPWR X X_N | 18 sites |
+| abtrack_hd__dcvs_xor2_1 | X = A ^ B, X_N = !X | A A_N B B_N VGND VNB VPB VPWR X X_N | 19 sites |
 | abtrack_hd__dcvs_ao21_1 | X = (A1 & A2) \| B1, X_N = !X | A1 A1_N A2 A2_N B1 B1_N VGND VNB VPB VPWR X X_N | 17 sites |
 
 A DCVS cell takes both rails of every input and gives both rails of its output. Legal inputs have exactly one rail of each pair high. Each DCVS cell has a cross-coupled pair of pfet_01v8_hvt keepers, an nfet tree that pulls the inner node nx low when X is 1, a complement tree that pulls nxn low when X is 0, and an output inverter on each inner node. Every tree nfet is drawn as two fingers of 0.65 um, the height of the row's nfet band, and each keeper as two fingers. The resize study below explains the sizes.
@@ -32,7 +32,7 @@ A DCVS cell takes both rails of every input and gives both rails of its output. 
 | keepers of dcvs_xor2_1 | pfet_01v8_hvt | 0.99 um, two fingers of 0.495 um | 0.15 um |
 | keepers of dcvs_ao21_1 | pfet_01v8_hvt | 0.84 um, two fingers of 0.42 um | 0.15 um |
 | tree nfets, B1 of dcvs_ao21_1 included | nfet_01v8 | 1.30 um, two fingers of 0.65 um | 0.15 um |
-| DCVS output inverters | nfet_01v8, pfet_01v8_hvt | 0.65 um, 0.63 um | 0.15 um |
+| DCVS output inverters | nfet_01v8, pfet_01v8_hvt | 0.65 um, 0.80 um | 0.15 um |
 
 The keepers use the high-threshold pfet and are narrower than the tree path that must overturn them, so that every tree path can flip its cell on its own. The keeper fingers of dcvs_xor2_1 are 0.495 um rather than 0.5 um, because the gate contact of its nx keeper sits under the keeper row and must stay 0.235 um from the pfet diffusion (licon.9 with psdm.5a).
 
@@ -41,10 +41,10 @@ Every input pin leaves at least two places where an mcon and its met1 pad fit cl
 | cell | pin places, mcon and stacked |
 |---|---|
 | abtrack_hd__inv_1 | A 2 and 2, Y 5 and 5 |
-| abtrack_hd__dcvs_xor2_1 | A 3 and 1, A_N 4 and 4, B 2 and 1, B_N 4 and 2, X 5 and 5, X_N 4 and 4 |
+| abtrack_hd__dcvs_xor2_1 | A 3 and 1, A_N 4 and 4, B 2 and 1, B_N 4 and 2, X 5 and 5, X_N 5 and 5 |
 | abtrack_hd__dcvs_ao21_1 | A1 2 and 2, A1_N 2 and 2, A2 4 and 3, A2_N 2 and 2, B1 2 and 2, B1_N 2 and 2, X 5 and 5, X_N 5 and 5 |
 
-A first count gave dcvs_ao21_1's A1 and X_N no stacked place and the X outputs of both DCVS cells one, so their scripts move the met1 that hemmed those pins in. The nx met1 of dcvs_ao21_1 rises 0.03 um and its right column moves 0.025 um left, and the nx met1 column beside the left output of each cell moves 0.015 um right, with the mcons under them. The same count of the kit's cells in the sky130hd platform's merged LEF gives their inputs one to eight stacked places and their outputs five or six, with one on inv_1 A, nand2_1 A and B, a21o_1 A2 and B1, and a21oi_1 A2. These counts come from scripts/check_pins.py on the LEF of commit b16d82c and on the platform's LEF. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
+A first count gave dcvs_ao21_1's A1 and X_N no stacked place and the X outputs of both DCVS cells one, so their scripts move the met1 that hemmed those pins in. The nx met1 of dcvs_ao21_1 rises 0.03 um and its right column moves 0.025 um left, and the nx met1 column beside the left output of each cell moves 0.015 um right, with the mcons under them. The same count of the kit's cells in the sky130hd platform's merged LEF gives their inputs one to eight stacked places and their outputs five or six, with one on inv_1 A, nand2_1 A and B, a21o_1 A2 and B1, and a21oi_1 A2. These counts come from scripts/check_pins.py on the LEF of this commit and on the platform's LEF. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
 
 The rows are tapless. VPB and VNB are pins of every cell but tap_1, which ties the wells to the rails. Place a tap_1 within 15 um of every cell.
 
@@ -123,7 +123,7 @@ The report gives three widths: on the construction grid, after compaction, and t
 |---|---|---|---|---|---|---|
 | inv_1 | 1.38 um, 3 sites | 1.44 um, 3 sites | 1.92 um, 4 sites | 1.44 um, 3 sites | 3.75 um2 | 7.81 um2 |
 | tap_1 | 0.46 um, 1 site | 0.48 um, 1 site | 0.48 um, 1 site | 0.48 um, 1 site | 1.25 um2 | 1.95 um2 |
-| dcvs_xor2_1 | 8.28 um, 18 sites | 18.72 um, 39 sites | 18.24 um, 38 sites | 16.80 um, 35 sites | 22.52 um2 | 74.24 um2 |
+| dcvs_xor2_1 | 8.74 um, 19 sites | 18.72 um, 39 sites | 18.24 um, 38 sites | 16.80 um, 35 sites | 23.77 um2 | 74.24 um2 |
 | dcvs_ao21_1 | 7.82 um, 17 sites | 17.28 um, 36 sites | 17.28 um, 36 sites | 14.88 um, 31 sites | 21.27 um2 | 70.33 um2 |
 
 A count apart from the graph, tests/widths.test, prices each column, contacted diffusion, diffusion step and break of the placement from the kit's rules. It gives 1.330 um for inv_1, the report's span, and 16.675 um for dcvs_xor2_1, 0.035 um under the report's 16.710 um. The graph holds the contact of a stepped diffusion inside its wider part, 0.015 um more than the rules ask, and the router's li1 from a keeper's contact past the centre track keeps li.3 from the next gate pad, 0.020 um more than poly.2 between the pads.
@@ -202,24 +202,34 @@ The unit tests print a last line of the form `tests: N passed, N failed, N skipp
 
 char/characterise.tcl characterises the cells and writes their Liberty and Verilog views. It first runs `signoff extract signoff/hd.toml`, which writes the netlists that signoff simulates to build/extracted/, so the tables come from the very netlist and models that signoff's arcs check uses. It then writes one ngspice deck for each cell and corner in build/char/CORNER/CELL/. A deck loads the models once, runs every transient of the cell at every grid point with alterparam and reset, and ends with the operating point of each legal input state. The decks run in as many workers as the machine has cores, each ngspice with one thread, and each worker measures its own waveforms once its deck has run.
 
-char/abtrack_hd.tcl is the setup. It names the corners, the grid, the Verilog point and, for each cell, its inputs, its input pairs, its output functions and its arcs. The characteriser derives the transients from the functions. For each input pair and each legal state of the other pairs, it raises and lowers the pair in one transient, and keeps the transient if an output switches. It stops with an error when an arc's `when` allows a state in which the arc does not switch, or when no transient exercises an arc.
+char/abtrack_hd.tcl is the setup. It names the corners, the grid, the Verilog point and, for each cell, its inputs, its input pairs, its output functions and its arcs. The characteriser derives the transients from the functions. For each input pair and each legal state of the other pairs, it raises and lowers the pair in one transient, and keeps the transient if an output switches. It stops with an error when an arc's `when` allows a state in which the arc does not switch, when no transient exercises an arc, when a change of a pair lacks an arc from one of its rails, or when a function does not depend on a rail beside its partner.
 
 | item | value |
 |---|---|
 | corners | tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with process, supply and temperature read from signoff/hd.limits.toml |
 | models | the corner's files from libs.tech/combined in the kit, with ngspice started as the kit's spinit starts it, in hsa compatibility mode |
 | grid | 7 input slews from 0.01 to 1.5 ns and 7 loads from 0.0005 to 0.1007 pF, the load on every output |
-| input waveform | a straight ramp, whose full swing takes the slew over 0.6 |
+| input waveform | the `[models]` waveform of signoff/hd.toml, scaled in time so that 20% to 80% of the swing takes the slew |
 | delay | from 50% of the input rail to 50% of the output |
 | slew | from 20% to 80% of the supply |
-| side states | each table entry takes the slowest delay, the slowest slew and the greatest energy of the states that the arc's `when` allows |
+| side states | each table entry takes the slowest delay, the slowest slew and the greatest energy of the states that the arc's `when` allows, and every arc of a DCVS cell allows one |
 | capacitance | charge over swing of each input rail at the centre of the grid (0.1223 ns, 0.0071 pF), averaged over the transients in which the rail rises, or falls |
 | leakage | the power of every source at the operating point of each legal state, with gmin at 1e-15 |
-| internal energy | the supplies' energy over one edge, less the leakage and the C V^2 of each load that a rising output charges |
+| internal energy | the supplies' energy over one edge, less the leakage and the C V^2 of each load that a rising output charges, on the arc from the rail that moves with the output |
 
 A window of each edge is long enough for the outputs to settle, and the measurement checks that every output stands within 2% of the right rail before each edge and at the end. A short window, a missing crossing, a missing or garbled waveform file and an ngspice error each stop the run.
 
-The Verilog views give each arc's delay as the tt_025C_1v80 Liberty's cell_rise and cell_fall at the centre of the grid.
+The Verilog views give each arc's delay as the tt_025C_1v80 Liberty's cell_rise and cell_fall at the centre of the grid. An arc with a `when` becomes a path under the same condition, such as `if (B_N) (A => X)`.
+
+### Input waveform
+
+The characteriser and signoff's arcs check drive every input with the waveform that signoff/hd.toml gives in its `[models]` table. It is the mean of the rising and falling output edges of abtrack_hd__inv_1 at tt_025C_1v80, driven by a straight 0.1223 ns ramp into 7.1 fF, from 1% to 99% of its swing, with time in units of its 20% to 80% slew.
+
+| share of the swing | 0 | 0.02 | 0.1 | 0.2 | 0.5 | 0.8 | 0.9 | 0.98 | 1 |
+|---|---|---|---|---|---|---|---|---|---|
+| time, in slews | 0 | 0.06 | 0.35 | 0.58 | 1.07 | 1.58 | 1.86 | 2.44 | 2.68 |
+
+A DCVS cell is ratioed. Its nfet tree turns over a keeper, so its delay depends on how late its input reaches the top of the swing, which a straight ramp of the same slew reaches too early. Tables made with straight ramps timed the DCVS cells too fast wherever a real gate drove them. tests/waveform.test simulates the inv_1 edges again and holds each point of the waveform to them within 0.01 slews.
 
 ### ngspice's compatibility mode and gmin
 
@@ -242,7 +252,7 @@ The characteriser measures each arc after one history of the inner stack nodes, 
 | from the operating point of 11 | 260.1 ps |
 | from the operating point of 01, as the characteriser starts this arc | 283.1 ps |
 
-The slowest history is 10.4% slower than the fastest, and 2.1% slower than the Liberty's 281.2 ps (cell_fall of X from A_N when B, at 0.2 ns and 0.01 pF). The node t1 between the A and B_N nfets keeps the charge of the state before, and a low t1 takes charge from nx as A turns on. signoff/pending keeps the row abtrack:char:history for this spread.
+The slowest history is 10.4% slower than the fastest, and 2.1% slower than that commit's Liberty, 281.2 ps (cell_fall of X from A_N when B, at 0.2 ns and 0.01 pF). The node t1 between the A and B_N nfets keeps the charge of the state before, and a low t1 takes charge from nx as A turns on. signoff/pending keeps the row abtrack:char:history for this spread.
 
 ### Tests of the characteriser
 
@@ -250,22 +260,30 @@ The slowest history is 10.4% slower than the fastest, and 2.1% slower than the L
 
 | file | what it checks |
 |---|---|
-| tests/char.test | the measurement code: crossings just past each threshold, the slowest side state picked in either order, energy and charge against numbers worked out from the shape of each test waveform, and missing or garbled waveforms, logs and setups, which must fail |
+| tests/char.test | the measurement code: crossings just past each threshold, the slowest side state picked in either order, energy and charge against numbers worked out from the shape of each test waveform, and missing or garbled waveforms, logs and setups, which must fail; the arcs from both rails of a pair, a change timed from one rail only and a function that ignores a rail, which must fail; the waveform reader with garbled, short, repeated, split and second waveforms; the input edge and its scaling; and the Liberty and Verilog of the opposite arcs |
+| tests/waveform.test | each point of the configured input waveform against the inv_1 edges it comes from, within 0.01 slews, and a point 0.02 slews off, which must be found |
 | tests/crosscheck.test | the input capacitance of inv_1 at tt_025C_1v80 against a first-order estimate from its gate area, overlap and wiring, within 0.75 to 1.33 of it, and the leakage of inv_1 at two states against a separate operating-point deck, within 5% |
-| tests/specify.test | each Verilog delay against its Liberty table entry at the stated point |
+| tests/specify.test | each Verilog delay against its Liberty table entry at the stated point, each under its arc's condition |
 | tests/history.test | the history study's walks, its delay and Liberty readings against worked numbers, and missing or garbled logs, waveforms and Liberty files, with no ngspice run |
 | tests/leakage_modes.test | the leakage study's decks and log readings, its least and greatest picks in both orders, and missing or garbled logs, with no ngspice run |
 
 ### Complement rails
 
-A DCVS cell's output functions are written in both rails of every input pair, as its nfet trees compute them. dcvs_xor2_1 has X = (A & B_N) | (A_N & B) and X_N = (A & B) | (A_N & B_N). Each arc starts at one rail, is positive unate and carries a `when` on the side rails under which it switches. X has an arc from A when B_N, and one from A_N when B. The reasons are these.
+An output of a DCVS cell moves only once both rails of an input pair have moved. The rail that rises turns on one nfet tree, and the rail that falls releases the other. A block makes the two rails of a pair apart, for example the complement with an inv_1, so they reach the cell at different times, and the Liberty times every change of a pair from both of its rails.
 
-- Every rail is a timed input. A block connects the X_N of one cell to the A_N of the next, and static timing needs arcs from A_N. A function in the true rails alone would leave the complement rails without arcs.
-- signoff's liberty check holds each arc's sense to the function. Written in the rails, every arc is unate.
-- signoff's arcs check switches both rails of a pair together, as the `legal` setting in signoff/hd.toml says, and measures from the arc's own rail. Both rails cross half the supply at the same moment, so the delay is the same from either.
-- signoff's logic check drives only legal states, where these functions equal A ^ B and (A1 & A2) | B1.
+- Each function is written in both rails of every input pair, and a rail counts as high only while its partner is low. dcvs_xor2_1 has X = (A & !A_N & B_N & !B) | (A_N & !A & B & !B_N), which equals A ^ B on legal inputs. Static timing keeps an arc under case analysis only where the function depends on the arc's pin, and in this form it depends on both rails of a pair.
+- Each change of a pair has an arc from each rail, with the same `when`. The arc from the rail that moves with the output is positive unate, and the opposite arc, from the rail that moves against it, is negative unate. X has four arcs from the pair A: from A when B_N and when B, and from A_N when B and when B_N.
+- STA takes the later of the two arrivals for a late path and the earlier for an early one. Because the output waits for both rails, that bounds its edge from both sides.
+- Each `when` names one side state, so that each table is the delay of that state and not the slowest of several. The three side states of B1 in dcvs_ao21_1 each have their own arcs.
+- Every rail is a timed input. A block connects the X_N of one cell to the A_N of the next, so static timing needs arcs from A_N.
 
-One change of an input pair switches both outputs. signoff's energy item holds one arc's rise_power plus fall_power to the supplies' energy over a rise and a fall of the pair, so each arc carries the energy of the whole event. The event of A rising while B is low is the rise_power of the arc from A to X and also the fall_power of the arc from A_N to X_N. A power tool that sums internal energy over both outputs therefore counts a DCVS event twice, and you should halve the internal energy of DCVS cells in such an estimate.
+signoff's checks read these arcs as follows.
+
+- The liberty check holds each arc's sense to the function.
+- The arcs check switches both rails of a pair together, as the `legal` setting in signoff/hd.toml says, and measures from the arc's own rail. Both rails cross half the supply at the same moment, so the characteriser's tables of the two arcs of one change agree.
+- The logic check drives only legal states.
+
+One change of an input pair switches both outputs. signoff's energy item holds a pin's rise_power plus fall_power to the supplies' energy over a rise and a fall of the pair, so the arc from the rail that moves with the output carries the energy of the whole event, and the opposite arc carries none. The event of A rising while B is low is the rise_power of the arc from A to X and also the fall_power of the arc from A_N to X_N. A power tool that sums internal energy over both outputs therefore counts a DCVS event twice, and you should halve the internal energy of DCVS cells in such an estimate.
 
 ### Planted faults
 
@@ -312,12 +330,12 @@ tests/block.test runs the stream script on the routed DEF with a cell's GDS miss
 |---|---|
 | cells | 13 inv_1, 8 dcvs_xor2_1 and 4 dcvs_ao21_1 |
 | taps | 13 tap_1 |
-| fill | 207 sky130_fd_sc_hd__fill_2 and 26 sky130_fd_sc_hd__fill_1 |
-| core | 11 rows of 64 sites, 29.44 um by 29.92 um |
-| die | 40.835 um by 40.835 um |
-| cell area | 330 um2, taps included |
+| fill | 215 sky130_fd_sc_hd__fill_2 and 13 sky130_fd_sc_hd__fill_1 |
+| core | 11 rows of 65 sites, 29.90 um by 29.92 um |
+| die | 41.31 um by 41.31 um |
+| cell area | 340 um2, taps included |
 
-These figures come from `make check` on a clean clone of commit 8df9555. The router needs an access point on every pin, and scripts/check_pins.py counts the places of every signal pin.
+These figures come from `make check` on a clean clone of this commit, whose detailed routing took 16.2 s. The router needs an access point on every pin, and scripts/check_pins.py counts the places of every signal pin.
 
 ## Benches
 
@@ -349,13 +367,13 @@ The rows margin_dcvs_xor2_1 and margin_dcvs_ao21_1 are the project's own, in sig
 
 ### Results
 
-These figures come from `make check` on a clean clone of commit 8df9555. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
+These figures come from `make check` on a clean clone of this commit. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
 
 | corner | vdd | temp | dcvs_xor2_1 swing | dcvs_ao21_1 swing | dcvs_xor2_1 margin | dcvs_ao21_1 margin |
 |---|---|---|---|---|---|---|
 | sf_025C_1v80 | 1.6 V | -40 C | 100.0% | 100.0% | 3 or more | 3 or more |
 | sf_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 3 or more | 3 or more |
-| sf_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
+| sf_025C_1v80 | 1.6 V | 125 C | 100.0% | 100.0% | 2.5 | 3 or more |
 | sf_025C_1v80 | 1.95 V | 125 C | 100.0% | 100.0% | 3 or more | 3 or more |
 | fs_025C_1v80 | 1.6 V | -40 C | 100.0% | 100.0% | 2 | 2 |
 | fs_025C_1v80 | 1.95 V | -40 C | 100.0% | 100.0% | 2.5 | 2.5 |
@@ -364,8 +382,8 @@ These figures come from `make check` on a clean clone of commit 8df9555. Flip an
 
 | cell | correct, 30 samples | settling, least to greatest | settling, mean | settling, mean plus three sigma |
 |---|---|---|---|---|
-| dcvs_xor2_1 | 1 in every sample | 0.390 to 0.420 ns | 0.407 ns | 0.429 ns |
-| dcvs_ao21_1 | 1 in every sample | 0.390 to 0.425 ns | 0.408 ns | 0.431 ns |
+| dcvs_xor2_1 | 1 in every sample | 0.335 to 0.365 ns | 0.348 ns | 0.368 ns |
+| dcvs_ao21_1 | 1 in every sample | 0.330 to 0.355 ns | 0.343 ns | 0.361 ns |
 
 The least swing of 100.0% rounds 99.9999%. The margin is limited at fs and 1.6 V, where the high-threshold keeper opposite a falling inner node turns on late.
 
@@ -380,7 +398,7 @@ benches/sta.tcl is a command bench that signoff runs for each DCVS cell at tt_02
 | inverted | an inv_1 on the ramp | an inv_1 on the true rail |
 | dcvs | output X of a copy of the cell wired as a buffer | output X_N of the same copy, whose input pair is two ramps that cross at half the supply |
 
-Every ramp has the input waveform of signoff/hd.toml, a straight ramp unless its `[models]` table gives one, and a 20% to 80% slew of 0.1223 ns. Each output of the cell under test carries 7.1 fF, the centre of the Liberty's grid. Each change has the characteriser's history: for each input pair and each side state in which an output switches, one transient starts at the operating point with the pair low, raises the pair and lowers it 3 ns later. OpenSTA reads the same circuits as a Verilog netlist, with each ramp an input port of the same transition, the same loads and no wire parasitics on either side, and holds the side pairs by case analysis. For every output edge the bench divides the transistor delay, from the ramp's 50% crossing, by STA's greatest and by its least arrival from the ramps that move.
+Every ramp has the input waveform of signoff/hd.toml and a 20% to 80% slew of 0.1223 ns. Each output of the cell under test carries 7.1 fF, the centre of the Liberty's grid. Each change has the characteriser's history: for each input pair and each side state in which an output switches, one transient starts at the operating point with the pair low, raises the pair and lowers it 3 ns later. OpenSTA reads the same circuits as a Verilog netlist, with each ramp an input port of the same transition, the same loads and no wire parasitics on either side, and holds the side pairs by case analysis. For every output edge the bench divides the transistor delay, from the ramp's 50% crossing, by STA's greatest and by its least arrival from the ramps that move.
 
 | figure | meaning | bound |
 |---|---|---|
@@ -389,12 +407,18 @@ Every ramp has the input waveform of signoff/hd.toml, a straight ramp unless its
 
 The project's rows sta_late_CELL and sta_early_CELL in signoff/hd.toml bind them. A late figure over 105 is a path that static timing passes and the transistors fail at setup, and an early figure under 95 one that they fail at hold. Every STA delay of the bench must be 40 ps or more, where 5% is wider than the specification's 2 ps, and the bench stops on a shorter one. The bench also prints both figures for each kind of driver.
 
-The Liberty of this commit fails all four rows, and signoff/pending lists them. Its arcs time each output from the rail that moves with it only, and the characteriser drove both rails of a pair together, so STA never sees a complement rail that lags. These figures come from `signoff sim` of each bench on commit fa0d16e's cells and Liberty with this bench.
+The Liberty passes all four rows. It times every change of a pair from both of its rails, with one side state per arc and the input waveform of inv_1's edge, and the output pfets are 0.80 um, as the sections Complement rails, Input waveform and Chosen sizes explain. These figures come from `make check` on a clean clone of this commit. Each cell is worst at ss_100C_1v60 on both figures.
 
-| cell | late, tt ss ff | early, tt ss ff |
-|---|---|---|
-| dcvs_xor2_1 | 144.5, 141.4, 152.9% | 81.6, 81.3, 84.1% |
-| dcvs_ao21_1 | 131.8, 127.3, 139.1% | 77.1, 74.4, 78.3% |
+| cell | corner | late | early | latest kind | earliest kind |
+|---|---|---|---|---|---|
+| dcvs_xor2_1 | tt_025C_1v80 | 102.7% | 96.9% | dcvs | inverted |
+| dcvs_xor2_1 | ss_100C_1v60 | 103.4% | 96.6% | dcvs | true |
+| dcvs_xor2_1 | ff_n40C_1v95 | 103.3% | 96.9% | dcvs | inverted |
+| dcvs_ao21_1 | tt_025C_1v80 | 99.3% | 96.6% | true | dcvs |
+| dcvs_ao21_1 | ss_100C_1v60 | 100.1% | 95.6% | true | dcvs |
+| dcvs_ao21_1 | ff_n40C_1v95 | 98.6% | 96.9% | true | dcvs |
+
+On the Liberty of commit fa0d16e the same bench gave dcvs_xor2_1 up to 152.9% late and 81.3% early, and dcvs_ao21_1 up to 139.1% late and 74.4% early, in `signoff sim` of commit 1f09bca.
 
 tests/sta.test runs the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X to the Liberty's table entry, and the transistor delay of one edge to a second simulation of that change alone, read by ngspice's measure, within 0.5%. It also tests the plan of each driver, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
 
@@ -434,16 +458,16 @@ benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd 
 
 The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at most 320 ps for dcvs_xor2_1 and 340 ps for dcvs_ao21_1 at tt_025C_1v80. The kit figures, the energies and the capacitances are stretch rows, which print and gate nothing. The cells as first drawn failed both delay rows, at 438 and 459 ps in `make check` on a clean clone of commit 6568720. The redrawn cells pass them.
 
-These figures come from `make check` on a clean clone of commit 8df9555.
+These figures come from `make check` on a clean clone of this commit.
 
 | cell | worst delay | energy, ideal inputs | energy, driven inputs | rail capacitance |
 |---|---|---|---|---|
-| dcvs_xor2_1 | 308 ps (X 307, X_N 308) | 93.8 fJ | 96.0 fJ | 3.96 to 5.99 fF |
+| dcvs_xor2_1 | 318 ps (X 317, X_N 318) | 96.7 fJ | 96.6 fJ | 3.95 to 6.06 fF |
 | sky130_fd_sc_hd__xor2_1 | 320 ps | 27.0 fJ | | 4.27 to 4.37 fF |
-| dcvs_ao21_1 | 324 ps (X 324, X_N 301) | 91.8 fJ | 84.8 fJ | 2.33 to 2.87 fF |
+| dcvs_ao21_1 | 329 ps (X 329, X_N 306) | 93.2 fJ | 87.5 fJ | 2.34 to 2.86 fF |
 | sky130_fd_sc_hd__a21o_1 | 279 ps | 28.5 fJ | | 2.35 to 2.60 fF |
 
-dcvs_xor2_1 is now 4% faster than xor2_1, and dcvs_ao21_1 is 16% slower than a21o_1 but within its own target. Both spend more than three times the kit's energy per event, because every change switches both outputs and both inner nodes. With driven inputs, dcvs_xor2_1 takes 2.4% more energy than with ideal ones and dcvs_ao21_1 7.6% less. The drivers are copies of the redrawn cells, whose output edges differ from the 0.2 ns ramps of the ideal pairs, and the bench does not separate the causes.
+dcvs_xor2_1 is 0.4% faster than xor2_1, and dcvs_ao21_1 is 18% slower than a21o_1 but within its own target. Both spend more than three times the kit's energy per event, because every change switches both outputs and both inner nodes. With driven inputs, dcvs_xor2_1 takes 0.1% less energy than with ideal ones and dcvs_ao21_1 6.1% less. The drivers are copies of the redrawn cells, whose output edges differ from the 0.2 ns ramps of the ideal pairs, and the bench does not separate the causes.
 
 tests/compare.test holds the kit delays to the kit's own tt Liberty at 0.2 ns and 10 fF within 10%, one arc of dcvs_xor2_1 and every rail's capacitance to the project's Liberty within 5%, the ideal-input energy to the Liberty's rise_power and fall_power of the same arc plus the load's C V^2, and the driven energy to a second run that measures only the driven cell's supply within 2%. It also tests the worst-delay pick with unequal arcs in both orders and missing or garbled results. The kit's Liberty reads its cells about 6% faster than this bench simulates their extracted layouts. For xor2_1 the tt Liberty gives 302 ps at 0.2 ns and 10 fF, as tests/compare.test reads it, against the 320 ps of the compare bench in `make check` on a clean clone of commit 8df9555, and a separate deck gave the same 6%, so that tolerance is 10%, as signoff allows for the median of an extracted kit cell against its tables.
 
@@ -451,7 +475,7 @@ tests/compare.test holds the kit delays to the kit's own tt Liberty at 0.2 ns an
 
 The DCVS cells as first drawn missed both delay targets, so studies/sizing.tcl resizes copies of the extracted netlists by device role and measures each candidate in both libraries. It maps each copy to g5v0d10v5 devices as the retargeter is planned to, with W times 1.37 for nfets and 0.85 for pfets, L at 0.5 um, and the 0.42 um floor met by a longer device. It then runs the keeper margin at sf and fs, 3.0 V, -40 and 125 C, because every pfet of abtrack_hv has the one threshold of pfet_g5v0d10v5 and the source's margin need not carry over.
 
-Each candidate sets every device of a role to the width it had in commit 4adaa61, where the study began, times the candidate's factor. The candidate `reference` therefore stands for the cells as first drawn, and the candidate `drawn` measures the cells as they are drawn now, with no resize. The resized copies keep the wiring capacitors of today's layouts, so a candidate's figures differ somewhat from those of a cell drawn to its sizes.
+Each candidate sets every device of a role to the width it had in commit 4adaa61, where the study began, times the candidate's factor. The candidate `reference` therefore stands for the cells as first drawn, and the candidate `drawn` measured the cells as they were drawn at commit 03f5fa4, with no resize. The resized copies keep the wiring capacitors of the layouts they start from, so a candidate's figures differ somewhat from those of a cell drawn to its sizes.
 
 The figures below come from studies/sizing.tcl on the cells of commit 03f5fa4, whose layouts equal this commit's. The run took the 225 runs of dcvs_xor2_1 from an earlier run on the same netlist and ran the 225 of dcvs_ao21_1 in 1485 s of wall time on four workers. build/studies/sizing/sizing.md holds every candidate, state and condition. Each pair of figures is dcvs_xor2_1, then dcvs_ao21_1.
 
@@ -481,39 +505,40 @@ Both cells are drawn to one pfet type, the high-threshold pfet_01v8_hvt, so the 
 
 | cell | keepers | tree nfets | output nfet, pfet | sites |
 |---|---|---|---|---|
-| dcvs_xor2_1 | 0.99 um, two fingers of 0.495 um | 1.30 um, two fingers of 0.65 um | 0.65 um, 0.63 um | 18, none added |
-| dcvs_ao21_1 | 0.84 um, two fingers of 0.42 um | 1.30 um, two fingers of 0.65 um, B1 included | 0.65 um, 0.63 um | 17, two added |
+| dcvs_xor2_1 | 0.99 um, two fingers of 0.495 um | 1.30 um, two fingers of 0.65 um | 0.65 um, 0.80 um | 19, one added |
+| dcvs_ao21_1 | 0.84 um, two fingers of 0.42 um | 1.30 um, two fingers of 0.65 um, B1 included | 0.65 um, 0.80 um | 17, two added |
 
-- dcvs_xor2_1 takes the sizes that a first run of the study recommended, with keeper fingers 5 nm narrower, which the layout needed. It meets its target at 308 ps, the same as the candidate k100_n065_t065_p063 with 1.0 um keepers. On today's layout, 0.84 um keepers with the same outputs would also meet it, at 316 ps, and the 0.99 um keepers keep a lead of 12 ps for about 5 fJ more per event.
-- dcvs_ao21_1 widens B1 to 1.30 um, beyond the 0.84 um that the first run recommended. On today's layout that recommendation, k084_n065_t065_p063_b084, measures 342 ps, 2 ps over the target, while B1 at 1.30 um gives 324 ps at the same margins. All three nfet strips then keep the full 0.65 um height with no step in their diffusion. B1's rails cost 2.47 and 2.33 fF, within the range of the other rails.
-- The target margin of both cells is 3 or more at every condition, above the 1.5 that the issue binds, and never below the source margin.
+- dcvs_xor2_1 takes the keeper and tree sizes that a first run of the study recommended, with keeper fingers 5 nm narrower, which the layout needed. On the layout of commit 03f5fa4 it met its target at 308 ps, the same as the candidate k100_n065_t065_p063 with 1.0 um keepers, and 0.84 um keepers with the same outputs would also have met it, at 316 ps, for about 5 fJ less per event.
+- dcvs_ao21_1 widens B1 to 1.30 um, beyond the 0.84 um that the first run recommended. On the layout of commit 03f5fa4 that recommendation, k084_n065_t065_p063_b084, measured 342 ps, 2 ps over the target, while B1 at 1.30 um gave 324 ps at the same margins. All three nfet strips then keep the full 0.65 um height with no step in their diffusion.
+- The output pfets are 0.80 um, wider than the 0.63 um of the study. The rising output of a DCVS cell then has an edge close to inv_1's, which the Liberty's input waveform takes, and the section on static timing below gives the reason. In dcvs_xor2_1 the poly bar from an output pfet's gate to the keepers no longer fits below a 0.80 um pfet, so each keeper pair has a pad of its own and the cell takes a 19th site. dcvs_ao21_1 keeps its 17 sites.
+- The target margin of both cells was 3 or more at every condition in the study run, with 0.63 um output pfets, above the 1.5 that the issue binds. The study has not run on the 0.80 um output pfets, and signoff/pending says so.
 - Changes of several pairs at once are slower than any single-pair arc in dcvs_ao21_1, 351 ps from 111 to 100. Neither the Liberty nor the compare bench sees such a change, because both move one pair at a time.
 
-The redrawn cells measure as follows. Delay and energy come from the compare bench and the source margins from the margin bench, in `make check` on a clean clone of commit 8df9555. The target margins come from the candidate `drawn` of the study run above.
+The cells measure as follows. Delay and energy come from the compare bench and the source margins from the margin bench, in `make check` on a clean clone of this commit, and leakage from its tt_025C_1v80 Liberty.
 
-| cell | worst delay | energy, ideal inputs | leakage | source margin | target margin |
-|---|---|---|---|---|---|
-| dcvs_xor2_1 | 308 ps | 93.8 fJ | 9.91 pW | 2 | 3 or more |
-| dcvs_ao21_1 | 324 ps | 91.8 fJ | 10.95 to 11.73 pW | 2 | 3 or more |
+| cell | worst delay | energy, ideal inputs | leakage | source margin |
+|---|---|---|---|---|
+| dcvs_xor2_1 | 318 ps | 96.7 fJ | 9.96 pW | 2 |
+| dcvs_ao21_1 | 329 ps | 93.2 fJ | 11.01 to 11.79 pW | 2 |
 
 ### Leakage before and after the redraw
 
-These figures are the leakage_power of each legal state in the tt_025C_1v80 Liberty of commit 7e20a12, before the redraw, and of this commit, after it. The wider trees and keepers raise the leakage of dcvs_ao21_1 by about 65%. In dcvs_xor2_1 every state now leaks the same, because each state leaves one inner node low with the same devices off.
+These figures are the leakage_power of each legal state in the tt_025C_1v80 Liberty of commit 7e20a12, before the redraw, and in that of this commit, with the redrawn trees and keepers and the 0.80 um output pfets. The wider trees and keepers raise the leakage of dcvs_ao21_1 by about 65%. In dcvs_xor2_1 every state leaks the same, because each state leaves one inner node low with the same devices off.
 
-| cell | inputs | before | after |
+| cell | inputs | before | now |
 |---|---|---|---|
-| dcvs_xor2_1 | A B = 00 | 12.44 pW | 9.91 pW |
-| dcvs_xor2_1 | A B = 01 | 6.98 pW | 9.91 pW |
-| dcvs_xor2_1 | A B = 10 | 6.98 pW | 9.91 pW |
-| dcvs_xor2_1 | A B = 11 | 12.44 pW | 9.91 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 000 | 6.84 pW | 11.36 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 001 | 6.88 pW | 11.25 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 010 | 6.94 pW | 11.73 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 011 | 6.88 pW | 11.25 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 100 | 6.93 pW | 11.65 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 101 | 6.88 pW | 11.25 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 110 | 7.00 pW | 11.73 pW |
-| dcvs_ao21_1 | A1 A2 B1 = 111 | 6.79 pW | 10.95 pW |
+| dcvs_xor2_1 | A B = 00 | 12.44 pW | 9.96 pW |
+| dcvs_xor2_1 | A B = 01 | 6.98 pW | 9.96 pW |
+| dcvs_xor2_1 | A B = 10 | 6.98 pW | 9.96 pW |
+| dcvs_xor2_1 | A B = 11 | 12.44 pW | 9.96 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 000 | 6.84 pW | 11.41 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 001 | 6.88 pW | 11.31 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 010 | 6.94 pW | 11.79 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 011 | 6.88 pW | 11.30 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 100 | 6.93 pW | 11.70 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 101 | 6.88 pW | 11.30 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 110 | 7.00 pW | 11.79 pW |
+| dcvs_ao21_1 | A1 A2 B1 = 111 | 6.79 pW | 11.01 pW |
 
 ## Sign-off
 
@@ -523,7 +548,7 @@ signoff's original check leaves out cells with no device, such as abtrack_hd__ta
 
 signoff/hv.toml configures abtrack_hv with the locked limits in signoff/hv.limits.toml. It lists the four central cells that the retargeter writes, with tap_1 as the tap, and holds every committed target view to the one just built. `signoff run signoff/hv.toml` passes drc, abutment, lvs, pex, lef, original, rebuilt and faults for them, and scripts/check_original.py judges abtrack_hv__tap_1 against the kit's sky130_fd_sc_hd, the only cell library installed. Its logic, liberty, arcs, spec and routed checks wait for the abtrack_hv characterisation, benches and routed block, which signoff/pending lists. signoff/hv.toml also plants the mapper fault of the plan, tests/faults/mapper_drops_folded_device.patch, which drops one finger of each folded device from the count that the placer lays out. Its build retargets dcvs_xor2_1 again, and lvs of that cell catches it, with each tree nfet at 0.89 um in the layout against 1.78 um in the schematic.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its rebuilt check also holds the layouts of the two scripted cells to their scripts. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle, keeper margin and compare delay rows of dcvs_xor2_1 and dcvs_ao21_1. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its rebuilt check also holds the layouts of the two scripted cells to their scripts. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle, keeper margin, compare delay and static timing rows of dcvs_xor2_1 and dcvs_ao21_1. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells.
 
 ## Run times
 
