@@ -44,7 +44,7 @@ Every input pin leaves at least two places where an mcon and its met1 pad fit cl
 | abtrack_hd__dcvs_xor2_1 | A 3 and 1, A_N 4 and 4, B 2 and 1, B_N 4 and 2, X 5 and 5, X_N 5 and 5 |
 | abtrack_hd__dcvs_ao21_1 | A1 2 and 2, A1_N 2 and 2, A2 4 and 3, A2_N 2 and 2, B1 2 and 2, B1_N 2 and 2, X 5 and 5, X_N 5 and 5 |
 
-A first count gave dcvs_ao21_1's A1 and X_N no stacked place and the X outputs of both DCVS cells one, so their scripts move the met1 that hemmed those pins in. The nx met1 of dcvs_ao21_1 rises 0.03 um and its right column moves 0.025 um left, and the nx met1 column beside the left output of each cell moves 0.015 um right, with the mcons under them. The same count of the kit's cells in the sky130hd platform's merged LEF gives their inputs one to eight stacked places and their outputs five or six, with one on inv_1 A, nand2_1 A and B, a21o_1 A2 and B1, and a21oi_1 A2. These counts come from scripts/check_pins.py on the LEF of this commit and on the platform's LEF. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
+A first count gave dcvs_ao21_1's A1 and X_N no stacked place and the X outputs of both DCVS cells one, so their scripts move the met1 that hemmed those pins in. The nx met1 of dcvs_ao21_1 rises 0.03 um and its right column moves 0.025 um left, and the nx met1 column beside the left output of each cell moves 0.015 um right, with the mcons under them. The same count of the kit's cells in the sky130hd platform's merged LEF gives their inputs one to eight stacked places and their outputs five or six, with one on inv_1 A, nand2_1 A and B, a21o_1 A2 and B1, and a21oi_1 A2. These counts come from scripts/check_pins.py on the LEF of commit 906e35d and on the platform's LEF. The keeper margin bench measures how far the keepers could grow before a change no longer flips, at sf and fs over the supply and temperature range of the specification, and the section on benches gives its figures.
 
 The rows are tapless. VPB and VNB are pins of every cell but tap_1, which ties the wells to the rails. Place a tap_1 within 15 um of every cell.
 
@@ -335,7 +335,7 @@ tests/block.test runs the stream script on the routed DEF with a cell's GDS miss
 | die | 41.31 um by 41.31 um |
 | cell area | 340 um2, taps included |
 
-These figures come from `make check` on a clean clone of this commit, whose detailed routing took 16.2 s. The router needs an access point on every pin, and scripts/check_pins.py counts the places of every signal pin.
+These figures come from `make check` on a clean clone of commit 906e35d, whose detailed routing took 18.3 s. The router needs an access point on every pin, and scripts/check_pins.py counts the places of every signal pin.
 
 ## Benches
 
@@ -367,7 +367,7 @@ The rows margin_dcvs_xor2_1 and margin_dcvs_ao21_1 are the project's own, in sig
 
 ### Results
 
-These figures come from `make check` on a clean clone of this commit. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
+These figures come from `make check` on a clean clone of commit 906e35d. Flip and margin run at each condition of the flip rows, and resolve runs 30 mismatch samples at tt_025C_1v80.
 
 | corner | vdd | temp | dcvs_xor2_1 swing | dcvs_ao21_1 swing | dcvs_xor2_1 margin | dcvs_ao21_1 margin |
 |---|---|---|---|---|---|---|
@@ -407,7 +407,7 @@ Every ramp has the input waveform of signoff/hd.toml and a 20% to 80% slew of 0.
 
 The project's rows sta_late_CELL and sta_early_CELL in signoff/hd.toml bind them. A late figure over 105 is a path that static timing passes and the transistors fail at setup, and an early figure under 95 one that they fail at hold. Every STA delay of the bench must be 40 ps or more, where 5% is wider than the specification's 2 ps, and the bench stops on a shorter one. The bench also prints both figures for each kind of driver.
 
-The Liberty passes all four rows. It times every change of a pair from both of its rails, with one side state per arc and the input waveform of inv_1's edge, and the output pfets are 0.80 um, as the sections Complement rails, Input waveform and Chosen sizes explain. These figures come from `make check` on a clean clone of this commit. Each cell is worst at ss_100C_1v60 on both figures.
+The Liberty passes all four rows. It times every change of a pair from both of its rails, with one side state per arc and the input waveform of inv_1's edge, and the output pfets are 0.80 um, as the sections Complement rails, Input waveform and Chosen sizes explain. These figures come from `make check` on a clean clone of commit 906e35d. Each cell is worst at ss_100C_1v60 on both figures.
 
 | cell | corner | late | early | latest kind | earliest kind |
 |---|---|---|---|---|---|
@@ -458,7 +458,7 @@ benches/compare.tcl simulates each DCVS cell beside its nearest sky130_fd_sc_hd 
 
 The delay rows of the DCVS cells are binding project rows in signoff/hd.toml, at most 320 ps for dcvs_xor2_1 and 340 ps for dcvs_ao21_1 at tt_025C_1v80. The kit figures, the energies and the capacitances are stretch rows, which print and gate nothing. The cells as first drawn failed both delay rows, at 438 and 459 ps in `make check` on a clean clone of commit 6568720. The redrawn cells pass them.
 
-These figures come from `make check` on a clean clone of this commit.
+These figures come from `make check` on a clean clone of commit 906e35d.
 
 | cell | worst delay | energy, ideal inputs | energy, driven inputs | rail capacitance |
 |---|---|---|---|---|
@@ -477,7 +477,7 @@ The DCVS cells as first drawn missed both delay targets, so studies/sizing.tcl r
 
 Each candidate sets every device of a role to the width it had in commit 4adaa61, where the study began, times the candidate's factor. The candidate `reference` therefore stands for the cells as first drawn, and the candidate `drawn` measured the cells as they were drawn at commit 03f5fa4, with no resize. The resized copies keep the wiring capacitors of the layouts they start from, so a candidate's figures differ somewhat from those of a cell drawn to its sizes.
 
-The figures below come from studies/sizing.tcl on the cells of commit 03f5fa4, whose layouts equal this commit's. The run took the 225 runs of dcvs_xor2_1 from an earlier run on the same netlist and ran the 225 of dcvs_ao21_1 in 1485 s of wall time on four workers. build/studies/sizing/sizing.md holds every candidate, state and condition. Each pair of figures is dcvs_xor2_1, then dcvs_ao21_1.
+The figures below come from studies/sizing.tcl on the cells of commit 03f5fa4, with 0.63 um output pfets. The run took the 225 runs of dcvs_xor2_1 from an earlier run on the same netlist and ran the 225 of dcvs_ao21_1 in 1485 s of wall time on four workers. build/studies/sizing/sizing.md holds every candidate, state and condition. Each pair of figures is dcvs_xor2_1, then dcvs_ao21_1.
 
 | candidate | keeper | output nfet | output pfet | tree finger | lone tree | extra sites | worst, arcs | worst, all changes | energy | leakage | source margin | target margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -514,7 +514,7 @@ Both cells are drawn to one pfet type, the high-threshold pfet_01v8_hvt, so the 
 - The target margin of both cells was 3 or more at every condition in the study run, with 0.63 um output pfets, above the 1.5 that the issue binds. The study has not run on the 0.80 um output pfets, and signoff/pending says so.
 - Changes of several pairs at once are slower than any single-pair arc in dcvs_ao21_1, 351 ps from 111 to 100. Neither the Liberty nor the compare bench sees such a change, because both move one pair at a time.
 
-The cells measure as follows. Delay and energy come from the compare bench and the source margins from the margin bench, in `make check` on a clean clone of this commit, and leakage from its tt_025C_1v80 Liberty.
+The cells measure as follows. Delay and energy come from the compare bench and the source margins from the margin bench, in `make check` on a clean clone of commit 906e35d, and leakage from its tt_025C_1v80 Liberty.
 
 | cell | worst delay | energy, ideal inputs | leakage | source margin |
 |---|---|---|---|---|
@@ -523,7 +523,7 @@ The cells measure as follows. Delay and energy come from the compare bench and t
 
 ### Leakage before and after the redraw
 
-These figures are the leakage_power of each legal state in the tt_025C_1v80 Liberty of commit 7e20a12, before the redraw, and in that of this commit, with the redrawn trees and keepers and the 0.80 um output pfets. The wider trees and keepers raise the leakage of dcvs_ao21_1 by about 65%. In dcvs_xor2_1 every state leaks the same, because each state leaves one inner node low with the same devices off.
+These figures are the leakage_power of each legal state in the tt_025C_1v80 Liberty of commit 7e20a12, before the redraw, and in that of commit 906e35d, with the redrawn trees and keepers and the 0.80 um output pfets. The wider trees and keepers raise the leakage of dcvs_ao21_1 by about 65%. In dcvs_xor2_1 every state leaks the same, because each state leaves one inner node low with the same devices off.
 
 | cell | inputs | before | now |
 |---|---|---|---|
@@ -552,13 +552,16 @@ Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, 
 
 ## Run times
 
-The 8-core figures come from one run of `.ci/run`, under `/usr/bin/time`, on a clean clone of commit 11c7e2b with an empty HOME, on the 8-core machine of the chip kind, with no other job running. That run built and signed off both libraries and ended with `tests: 905 passed, 0 failed, 0 skipped`. The 2-core figures come from one run of `taskset -c 0,1 make check`, under `/usr/bin/time`, on a clean clone of commit 8e08f3b with an empty HOME. Other jobs ran on the other six cores meanwhile, and the 20 unit tests of the two studies failed at once in that run, because .gitignore held back their logs. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve, margin and compare benches.
+The 8-core figures come from runs of `.ci/run`, under `/usr/bin/time`, on clean clones of commits 11c7e2b and 906e35d with an empty HOME, on the 8-core machine of the chip kind. Each ran with no other job and built and signed off both libraries. The first ended with `tests: 905 passed, 0 failed, 0 skipped`, and the second, which also ran the static timing benches, with `tests: 1079 passed, 0 failed, 0 skipped`. The 2-core figures come from one run of `taskset -c 0,1 make check`, under `/usr/bin/time`, on a clean clone of commit 8e08f3b with an empty HOME. Other jobs ran on the other six cores meanwhile, and the 20 unit tests of the two studies failed at once in that run, because .gitignore held back their logs. The characterisation time is the one that char/characterise.tcl prints for its decks, which it runs in as many workers as `nproc` gives. The bench time is the one that signoff prints for its spec check, which runs the flip, resolve, margin and compare benches, and from commit 1f09bca the static timing benches too.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
 | `.ci/run` with `make check`, 8 cores, commit 11c7e2b | 703 s | 2435 s |
 | characterisation within it, 8 workers | 73 s | |
 | benches within it, 8 cores | 238 s | |
+| `.ci/run` with `make check`, 8 cores, commit 906e35d | 750 s | 2738 s |
+| characterisation within it, 8 workers | 104 s | |
+| benches within it, 8 cores | 262 s | |
 | `taskset -c 0,1 make check`, 2 cores, commit 8e08f3b | 1472 s | 2414 s |
 | characterisation within it, 2 workers | 216 s | |
 | benches within it, 2 cores | 880 s | |
