@@ -252,7 +252,9 @@ The characteriser measures each arc after one history of the inner stack nodes, 
 | from the operating point of 11 | 260.1 ps |
 | from the operating point of 01, as the characteriser starts this arc | 283.1 ps |
 
-The slowest history is 10.4% slower than the fastest, and 2.1% slower than that commit's Liberty, 281.2 ps (cell_fall of X from A_N when B, at 0.2 ns and 0.01 pF). The node t1 between the A and B_N nfets keeps the charge of the state before, and a low t1 takes charge from nx as A turns on. signoff/pending keeps the row abtrack:char:history for this spread.
+The slowest history is 10.4% slower than the fastest, and 2.1% slower than that commit's Liberty, 281.2 ps (cell_fall of X from A_N when B, at 0.2 ns and 0.01 pF). The node t1 between the A and B_N nfets keeps the charge of the state before, and a low t1 takes charge from nx as A turns on.
+
+The 2.1% is the error of this one arc and not the largest that history gives the Liberty. On the cells and Liberty of commit fa0d16e, two other arcs of dcvs_xor2_1 were slower than the Liberty by more than 5% when they started from the operating point of the state before: X falling as A falls with B held low, and X_N falling as A falls with B held high. Their inputs were ideal pairs whose rails cross together on straight 0.1223 ns ramps, with 7.1 fF on each output. Neither arc has been measured on the cells with 0.80 um output pfets, and the study measures the history of no other arc. signoff/pending keeps the row abtrack:char:history for these arcs and this spread.
 
 ### Tests of the characteriser
 
