@@ -4,7 +4,7 @@
 #   tclsh benches/sta.tcl
 # $SIGNOFF_NETLIST holds one DCVS cell and the library's inv_1, both
 # extracted from their layouts. The bench drives the DCVS cell's input pairs
-# from four kinds of driver, side by side in one transient:
+# from four kinds of driver, side by side in one deck:
 #   true        the true rail is a ramp, and an inv_1 on it makes
 #               the complement rail, as the routed block makes a_n from a
 #   complement  the complement rail is the ramp, and an inv_1 on it makes
@@ -13,9 +13,9 @@
 #               on the true rail makes the complement rail
 #   dcvs        a copy of the DCVS cell wired as a buffer makes both rails
 #               from two ramps that cross at half the supply
-# Every ramp slews in 0.1223 ns from 20% to 80% of the supply, and each
-# output of the cell under test carries 7.1 fF, the centre of the Liberty's
-# grid. Each change has the history that the characteriser gives its arcs:
+# Every ramp has the input waveform of signoff/hd.toml and slews in
+# 0.1223 ns from 20% to 80% of the supply, and each output of the cell under
+# test carries 7.1 fF, the centre of the Liberty's grid. Each change has the history that the characteriser gives its arcs:
 # for each input pair and each side state in which an output switches, one
 # transient starts at the operating point with the pair low, raises the pair
 # and lowers it again 3 ns later. The spread over other histories is the
@@ -65,10 +65,6 @@ namespace eval ::abtrack::sta {
 
     # Least STA delay, in seconds, at which 5% is at least 2 ps
     variable shortest 40e-12
-
-    # Bounds of the specification: late at most 105%, early at least 95%
-    variable late 105.0
-    variable early 95.0
 
     # Solver options of the characteriser's decks
     variable options ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.15 chgtol=1e-16"
