@@ -168,7 +168,7 @@ proc ::abtrack::sta::prepare {netlist} {
     # before the ramps start to move. Each ramp takes the waveform of the
     # signoff configuration, as the characteriser's inputs do.
     set edge [::abtrack::setup::edge [dict get $setup waveform] $slew]
-    set half [half $edge]
+    set half [dict get $edge half]
     set crossings [list $start [expr {$start + $step}]]
     set windows {}
     foreach crossing $crossings {
@@ -249,18 +249,6 @@ proc ::abtrack::sta::circuits {plan kinds} {
         dict set result $kind [dict create ramps $ramps instances $instances outputs $outputs rails $rails]
     }
     return $result
-}
-
-# Return the time from an edge's start at which it crosses half the swing
-proc ::abtrack::sta::half {edge} {
-    foreach previous [lrange [dict get $edge points] 0 end-1] point [lrange [dict get $edge points] 1 end] {
-        lassign $previous t0 s0
-        lassign $point t1 s1
-        if {$s0 <= 0.5 && 0.5 <= $s1 && $s1 > $s0} {
-            return [expr {$t0 + (0.5 - $s0) * ($t1 - $t0) / ($s1 - $s0)}]
-        }
-    }
-    error "the input edge never crosses half the swing"
 }
 
 # Return the SPICE lines of the circuits: the ramps, the ties, every

@@ -1,7 +1,7 @@
 # Characterisation setup reader
 
 namespace eval ::abtrack::setup {
-    namespace export load corners evaluate legal_states sweeps waveform edge
+    namespace export load corners evaluate legal_states sweeps waveform edge share_time
 }
 
 # Return a file's text, or raise an error that names the file and what is missing
@@ -178,28 +178,30 @@ proc ::abtrack::setup::waveform {path} {
     return $points
 }
 
-# Return an input edge of a 20% to 80% slew in seconds, as a waveform scaled
-# in time so that it takes the slew between those shares: a dict of the
-# points, each a time from the edge's start and a share, and the duration
-proc ::abtrack::setup::edge {waveform slew} {
-    set times {}
-    foreach share {0.2 0.8} {
-        foreach previous [lrange $waveform 0 end-1] point [lrange $waveform 1 end] {
-            lassign $previous t0 s0
-            lassign $point t1 s1
-            if {$s0 <= $share && $share <= $s1 && $s1 > $s0} {
-                lappend times [expr {$t0 + ($share - $s0) * ($t1 - $t0) / ($s1 - $s0)}]
-                break
-            }
+# Return the time at which a list of time and share points first reaches a
+# share, between two points
+proc ::abtrack::setup::share_time {points share} {
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        lassign $previous t0 s0
+        lassign $point t1 s1
+        if {$s0 <= $share && $share <= $s1 && $s1 > $s0} {
+            return [expr {$t0 + ($share - $s0) * ($t1 - $t0) / ($s1 - $s0)}]
         }
     }
-    lassign $times t20 t80
-    set scale [expr {$slew / ($t80 - $t20)}]
+    error "the waveform never reaches share $share"
+}
+
+# Return an input edge of a 20% to 80% slew in seconds, as a waveform scaled
+# in time so that it takes the slew between those shares: a dict of the
+# points, each a time from the edge's start and a share, the duration and
+# the time at which the edge crosses half the swing
+proc ::abtrack::setup::edge {waveform slew} {
+    set scale [expr {$slew / ([share_time $waveform 0.8] - [share_time $waveform 0.2])}]
     set start [lindex $waveform 0 0]
     set points [lmap point $waveform {
         list [expr {([lindex $point 0] - $start) * $scale}] [lindex $point 1]
     }]
-    return [dict create points $points duration [lindex $points end 0]]
+    return [dict create points $points duration [lindex $points end 0] half [share_time $points 0.5]]
 }
 
 # Check one cell's description and add its groups, legal states and sweeps

@@ -199,7 +199,7 @@ namespace eval ::staTest {
         variable limits
         set middle [expr {[dict get [::abtrack::setup::corners $limits] tt_025C_1v80 vdd] / 2.0}]
         set edge [::abtrack::setup::edge [::abtrack::setup::waveform [file join $root signoff hd.toml]] 0.1223e-9]
-        set half [::abtrack::sta::half $edge]
+        set half [dict get $edge half]
         set points [list 0 {{vdd}}]
         foreach point [dict get $edge points] {
             lassign $point time share
