@@ -1,10 +1,11 @@
 # Static timing against transistors bench
 
 # A command bench that signoff runs once for each corner with a Liberty:
-#   tclsh benches/sta.tcl
+#   tclsh benches/sta.tcl          the centre run
+#   tclsh benches/sta.tcl slews    the slew run
 # $SIGNOFF_NETLIST holds one DCVS cell and the library's inv_1, both
-# extracted from their layouts. The bench drives the DCVS cell's input pairs
-# from four kinds of driver, side by side in one deck:
+# extracted from their layouts. The centre run drives the DCVS cell's input
+# pairs from four kinds of driver, side by side in one deck:
 #   true        the true rail is a ramp, and an inv_1 on it makes
 #               the complement rail, as the routed block makes a_n from a
 #   complement  the complement rail is the ramp, and an inv_1 on it makes
@@ -13,13 +14,17 @@
 #               on the true rail makes the complement rail
 #   dcvs        a copy of the DCVS cell wired as a buffer makes both rails
 #               from two ramps that cross at half the supply
-# Every ramp has the input waveform of signoff/hd.toml and slews in
-# 0.1223 ns from 20% to 80% of the supply, and each output of the cell under
-# test carries 7.1 fF, the centre of the Liberty's grid. Each change has the history that the characteriser gives its arcs:
-# for each input pair and each side state in which an output switches, one
-# transient starts at the operating point with the pair low, raises the pair
-# and lowers it again 3 ns later. The spread over other histories is the
-# subject of the pending row abtrack:char:history.
+# Its ramps slew in 0.1223 ns from 20% to 80% of the supply, the centre of
+# the Liberty's grid. The slew run drives the pairs with the true kind alone,
+# once at each input slew of the Liberty's grid, with one copy of the cell
+# for each slew in the same deck. Every ramp has the input waveform of
+# signoff/hd.toml, and each output of the cell under test carries 7.1 fF,
+# the centre of the Liberty's grid. Each change has the history that the
+# characteriser gives its arcs: for each input pair and each side state in
+# which an output switches, one transient starts at the operating point
+# with the pair low, raises the pair and lowers it again one step later.
+# The spread over other histories is the subject of the pending row
+# abtrack:char:history.
 #
 # OpenSTA then reads the corner's shipped Liberty and a Verilog netlist of the
 # same circuits, with the ramps as input ports of the same transition, the
@@ -31,7 +36,8 @@
 #                    greatest delay of the same edge
 #   CELL_early_pct   the least transistor delay as a percentage of STA's
 #                    least delay of the same edge
-#   CELL_late_KIND_pct, CELL_early_KIND_pct   the same for one kind of driver
+#   CELL_late_DRIVER_pct, CELL_early_DRIVER_pct   the same for one circuit,
+#                    named by its kind, and in the slew run by its slew too
 # A late figure over 105 or an early one under 95 is a timing view that lets
 # a block pass that the transistors fail. Every STA delay of the bench must
 # be 40 ps or more, where 5% is the wider of the specification's 5% or 2 ps.
@@ -45,20 +51,29 @@ namespace eval ::abtrack::sta {
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Kinds of driver, in the order of the deck
+    # Kinds of driver of the centre run, in the order of the deck, and the
+    # kind of the slew run
     variable kinds {true complement inverted dcvs}
+    variable slewKind true
 
-    # Ramp slew from 20% to 80% of the supply and load on each output of the
-    # cell under test, in seconds and farads
+    # Ramp slew of the centre run from 20% to 80% of the supply and load on
+    # each output of the cell under test, in seconds and farads
     variable slew 0.1223e-9
     variable load 7.1e-15
 
-    # First crossing, step between changes, time step limit and the time
-    # before the ramps start to move at which each window opens, in seconds
+    # Least first crossing and step between changes, time step limit and the
+    # time before the ramps start to move at which each window opens, in
+    # seconds
     variable start 1e-9
     variable step 3e-9
     variable sample 5e-12
     variable guard 50e-12
+
+    # Time from the start of the deck to the start of the slowest ramp, and
+    # from its end to the end of its window, in seconds. Slow ramps move the
+    # first crossing and lengthen the step by these.
+    variable lead 0.5e-9
+    variable settle 1.5e-9
 
     # Share of the supply within which an output counts as settled
     variable band 0.02
@@ -71,9 +86,9 @@ namespace eval ::abtrack::sta {
 }
 source [file join $::abtrack::sta::root benches compare.tcl]
 
-# Return the node of a port of the cell under test in one kind's circuit
-proc ::abtrack::sta::node {kind rail} {
-    return ${kind}_[string tolower $rail]
+# Return the node of a port of the cell under test in one circuit
+proc ::abtrack::sta::node {name rail} {
+    return ${name}_[string tolower $rail]
 }
 
 # Return the changes of a cell's transients, two for each sweep of the setup:
@@ -110,16 +125,38 @@ proc ::abtrack::sta::changes {description} {
     return $result
 }
 
-# Work out what the deck, the STA script and the measurement need for the
-# cells of a netlist: the DCVS cell and the inverter, their descriptions, the
-# changes, the two crossings and windows of each transient, and the circuits
-proc ::abtrack::sta::prepare {netlist} {
-    variable root
+# Return the drivers of a run, each a list of its circuit's name, its kind
+# and its ramp slew in seconds. slews is the Liberty's grid, in ns.
+proc ::abtrack::sta::drivers {mode slews} {
     variable kinds
+    variable slewKind
+    variable slew
+    switch -- $mode {
+        centre {
+            return [lmap kind $kinds {list $kind $kind $slew}]
+        }
+        slews {
+            return [lmap value $slews {
+                list ${slewKind}_[format %.0f [expr {$value * 1e3}]]ps $slewKind [expr {$value * 1e-9}]
+            }]
+        }
+        default {
+            error "no run '$mode'; the bench has the runs centre and slews"
+        }
+    }
+}
+
+# Work out what the deck, the STA script and the measurement need for the
+# cells of a netlist in one run: the DCVS cell and the inverter, their
+# descriptions, the changes, the two crossings and windows of each
+# transient, and the circuits
+proc ::abtrack::sta::prepare {netlist {mode centre}} {
+    variable root
     variable start
     variable step
-    variable slew
     variable guard
+    variable lead
+    variable settle
 
     # Find the DCVS cell and the inverter of its library
     set found [::abtrack::compare::subcircuits $netlist]
@@ -164,64 +201,80 @@ proc ::abtrack::sta::prepare {netlist} {
         }
     }
 
+    # Find the longest ramp. Each ramp takes the waveform of the signoff
+    # configuration, as the characteriser's inputs do.
+    set drivers [drivers $mode [dict get $setup slews]]
+    set half 0
+    set duration 0
+    foreach driver $drivers {
+        set edge [::abtrack::setup::edge [dict get $setup waveform] [lindex $driver 2]]
+        set half [expr {max($half, [dict get $edge half])}]
+        set duration [expr {max($duration, [dict get $edge duration])}]
+    }
+
     # Cross at the start and one step later, and open each window just
-    # before the ramps start to move. Each ramp takes the waveform of the
-    # signoff configuration, as the characteriser's inputs do.
-    set edge [::abtrack::setup::edge [dict get $setup waveform] $slew]
-    set half [dict get $edge half]
-    set crossings [list $start [expr {$start + $step}]]
+    # before the slowest ramp starts to move
+    set first [expr {max($start, $half + $lead)}]
+    set interval [expr {max($step, $duration + $settle)}]
+    set crossings [list $first [expr {$first + $interval}]]
     set windows {}
     foreach crossing $crossings {
         set opens [expr {$crossing - $half - $guard}]
-        lappend windows [list $opens [expr {$opens + $step}]]
+        lappend windows [list $opens [expr {$opens + $interval}]]
     }
 
     set plan [dict create library $library cell $cell inverter $inverter description $description \
         ports [dict get $found $cell] inverter_ports [dict get $found $inverter] \
         driver [::abtrack::compare::driver $description] changes [changes $description] \
-        crossings $crossings windows $windows edge $edge half $half stop [lindex $windows end 1]]
-    dict set plan circuits [circuits $plan $kinds]
+        waveform [dict get $setup waveform] crossings $crossings windows $windows half $half \
+        stop [lindex $windows end 1]]
+    dict set plan circuits [circuits $plan $drivers]
     return $plan
 }
 
-# Return the circuits of each kind of driver. Each is a dict of
+# Return the circuits of the drivers, each a list of name, kind and ramp
+# slew. Each circuit is a dict of
+#   kind       the kind of driver
+#   slew       the ramp slew, in seconds
+#   edge       the ramp edge, as ::abtrack::setup::edge gives it
 #   ramps      input ports, each with the rail whose levels it follows
 #   instances  name, cell and the node of each signal port
 #   outputs    the output nodes of the cell under test, by output
 #   rails      the node of each input rail of the cell under test
 # Nodes tie_high and tie_low hold the driver's side rails.
-proc ::abtrack::sta::circuits {plan kinds} {
+proc ::abtrack::sta::circuits {plan drivers} {
     set description [dict get $plan description]
     set cell [dict get $plan cell]
     set inverter [dict get $plan inverter]
     set driver [dict get $plan driver]
     set result {}
-    foreach kind $kinds {
+    foreach entry $drivers {
+        lassign $entry name kind slew
         set ramps {}
         set instances {}
         set rails {}
         foreach group [dict get $description groups] {
             lassign $group true complement
-            set trueNode [node $kind $true]
-            set complementNode [node $kind $complement]
+            set trueNode [node $name $true]
+            set complementNode [node $name $complement]
             set tag [string tolower $true]
             switch -- $kind {
                 true {
                     dict set ramps $trueNode $true
-                    lappend instances [list ${kind}_inv_$tag $inverter [dict create A $trueNode Y $complementNode]]
+                    lappend instances [list ${name}_inv_$tag $inverter [dict create A $trueNode Y $complementNode]]
                 }
                 complement {
                     dict set ramps $complementNode $complement
-                    lappend instances [list ${kind}_inv_$tag $inverter [dict create A $complementNode Y $trueNode]]
+                    lappend instances [list ${name}_inv_$tag $inverter [dict create A $complementNode Y $trueNode]]
                 }
                 inverted {
-                    set ramp s_${kind}_$tag
+                    set ramp s_${name}_$tag
                     dict set ramps $ramp $complement
-                    lappend instances [list ${kind}_inv_$tag $inverter [dict create A $ramp Y $trueNode]] \
-                        [list ${kind}_inv_${tag}_n $inverter [dict create A $trueNode Y $complementNode]]
+                    lappend instances [list ${name}_inv_$tag $inverter [dict create A $ramp Y $trueNode]] \
+                        [list ${name}_inv_${tag}_n $inverter [dict create A $trueNode Y $complementNode]]
                 }
                 dcvs {
-                    set ramp s_${kind}_$tag
+                    set ramp s_${name}_$tag
                     dict set ramps $ramp $true
                     dict set ramps ${ramp}_n $complement
                     lassign [dict get $driver group] dataTrue dataComplement
@@ -230,7 +283,7 @@ proc ::abtrack::sta::circuits {plan kinds} {
                     dict for {rail value} [dict get $driver side] {
                         dict set pins $rail [expr {$value ? "tie_high" : "tie_low"}]
                     }
-                    lappend instances [list ${kind}_driver_$tag $cell $pins]
+                    lappend instances [list ${name}_driver_$tag $cell $pins]
                 }
                 default {
                     error "no driver of kind '$kind'"
@@ -242,11 +295,13 @@ proc ::abtrack::sta::circuits {plan kinds} {
         set outputs {}
         set pins $rails
         foreach output [dict get $description outputs] {
-            dict set outputs $output [node $kind $output]
-            dict set pins $output [node $kind $output]
+            dict set outputs $output [node $name $output]
+            dict set pins $output [node $name $output]
         }
-        lappend instances [list ${kind}_dut $cell $pins]
-        dict set result $kind [dict create ramps $ramps instances $instances outputs $outputs rails $rails]
+        lappend instances [list ${name}_dut $cell $pins]
+        dict set result $name [dict create kind $kind slew $slew \
+            edge [::abtrack::setup::edge [dict get $plan waveform] $slew] \
+            ramps $ramps instances $instances outputs $outputs rails $rails]
     }
     return $result
 }
@@ -263,8 +318,8 @@ proc ::abtrack::sta::spice_lines {plan} {
         dict for {ramp rail} [dict get $circuit ramps] {
             set points [list 0 "{s_$ramp}"]
             foreach crossing [dict get $plan crossings] {first last} [list s_$ramp e_$ramp e_$ramp s_$ramp] {
-                set begin [expr {$crossing - [dict get $plan half]}]
-                foreach point [dict get $plan edge points] {
+                set begin [expr {$crossing - [dict get $circuit edge half]}]
+                foreach point [dict get $circuit edge points] {
                     lassign $point time share
                     lappend points [format %.9g [expr {$begin + $time}]] \
                         [format "{%s+(%s-%s)*%.9g}" $first $last $first $share]
@@ -351,17 +406,19 @@ proc ::abtrack::sta::queries {plan} {
 # as "arrival INDEX VALUE", or "none" where STA finds no path. The side
 # pairs of each change are held by case analysis on their ramps.
 proc ::abtrack::sta::sta_script {plan liberty verilog queries} {
-    variable slew
     variable load
     set ramps {}
-    dict for {kind circuit} [dict get $plan circuits] {
+    set transitions {}
+    dict for {name circuit} [dict get $plan circuits] {
         dict for {ramp rail} [dict get $circuit ramps] {
             dict set ramps $ramp $rail
         }
+        lappend transitions [format "set_input_transition %.6g \[get_ports {%s}\]" \
+            [expr {[dict get $circuit slew] * 1e9}] [dict keys [dict get $circuit ramps]]]
     }
     set lines [list "# STA of benches/sta.tcl for [dict get $plan cell]" \
         [list read_liberty $liberty] [list read_verilog $verilog] "link_design sta_bench" \
-        [format "set_input_transition %.6g \[get_ports {%s}\]" [expr {$slew * 1e9}] [dict keys $ramps]] \
+        {*}$transitions \
         [format "set_load %.6g \[all_outputs\]" [expr {$load * 1e12}]] \
         "set_case_analysis 1 \[get_ports tie_high\]" "set_case_analysis 0 \[get_ports tie_low\]" \
         "proc arrival {index from fromEdge to toEdge type} {" \
@@ -569,18 +626,22 @@ proc ::abtrack::sta::extremes {records kinds} {
     return [list $late $early]
 }
 
-# Return the figure lines of a list of records
+# Return the figure lines of a list of records: the extremes over every
+# circuit, then those of each circuit in the order of the records
 proc ::abtrack::sta::figures {cell records} {
-    variable kinds
     set name [::abtrack::compare::short $cell]
-    lassign [extremes $records $kinds] late early
+    set circuits [lsort -unique [lmap record $records {dict get $record kind}]]
+    lassign [extremes $records $circuits] late early
     set lines [list [format "%s_late_pct = %.6g" $name [dict get $late ratio]] \
         [format "%s_early_pct = %.6g" $name [dict get $early ratio]]]
-    foreach kind $kinds {
-        if {[llength [lsearch -all -exact [lmap record $records {dict get $record kind}] $kind]] == 0} continue
-        lassign [extremes $records [list $kind]] late early
-        lappend lines [format "%s_late_%s_pct = %.6g" $name $kind [dict get $late ratio]] \
-            [format "%s_early_%s_pct = %.6g" $name $kind [dict get $early ratio]]
+    set done {}
+    foreach record $records {
+        set circuit [dict get $record kind]
+        if {$circuit in $done} continue
+        lappend done $circuit
+        lassign [extremes $records [list $circuit]] late early
+        lappend lines [format "%s_late_%s_pct = %.6g" $name $circuit [dict get $late ratio]] \
+            [format "%s_early_%s_pct = %.6g" $name $circuit [dict get $early ratio]]
     }
     return $lines
 }
@@ -690,8 +751,8 @@ proc ::abtrack::sta::tables {folder plan} {
 # Run the bench on the cells of a netlist at the corner of a header, with
 # the Liberty of that corner, in a folder. Returns the cell and the records
 # of every output edge.
-proc ::abtrack::sta::run {netlist header liberty folder} {
-    set plan [prepare $netlist]
+proc ::abtrack::sta::run {netlist header liberty folder {mode centre}} {
+    set plan [prepare $netlist $mode]
     foreach {path what} [list $header header $liberty Liberty] {
         if {![file isfile $path]} {
             error "$path: no such $what"
@@ -743,8 +804,12 @@ proc ::abtrack::sta::run {netlist header liberty folder} {
     return [dict create cell [dict get $plan cell] records [judge [dict get $read tables] $plan $limits $vdd]]
 }
 
-proc ::abtrack::sta::main {} {
+proc ::abtrack::sta::main {arguments} {
     variable root
+    if {[llength $arguments] > 1} {
+        error "usage: tclsh benches/sta.tcl ?centre|slews?"
+    }
+    set mode [expr {[llength $arguments] ? [lindex $arguments 0] : "centre"}]
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set; signoff runs this bench"
@@ -754,13 +819,13 @@ proc ::abtrack::sta::main {} {
     set where [lmap name {SIGNOFF_VDD SIGNOFF_TEMP} {
         expr {[info exists ::env($name)] ? $::env($name) : "?"}
     }]
-    puts "sta: at $corner, [lindex $where 0] V, [lindex $where 1] C"
+    puts "sta: $mode run at $corner, [lindex $where 0] V, [lindex $where 1] C"
 
     # Take the shipped Liberty of the corner
-    set plan [prepare $::env(SIGNOFF_NETLIST)]
+    set plan [prepare $::env(SIGNOFF_NETLIST) $mode]
     set library [dict get $plan library]
     set liberty [file join $root lib $library lib ${library}__$corner.lib]
-    set result [run $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER) $liberty $::env(SIGNOFF_DIR)]
+    set result [run $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER) $liberty $::env(SIGNOFF_DIR) $mode]
     lassign [extremes [dict get $result records] [dict keys [dict get $plan circuits]]] late early
     puts [describe "sta: latest" $late]
     puts [describe "sta: earliest" $early]
@@ -768,7 +833,7 @@ proc ::abtrack::sta::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::abtrack::sta::main} message]} {
+    if {[catch {::abtrack::sta::main $::argv} message]} {
         puts stderr "sta: $message"
         exit 1
     }

@@ -199,3 +199,8 @@ A row whose test belongs to a later step of the plan names that step, and signof
      - high
      - Arcs from both rails, one side state per arc, inv_1's edge as input, 0.80 um output pfets.
      - sta_late and sta_early rows.
+   * - I30
+     - With complements from inv_1, transistors took 110.8% of STA's greatest delay at slow slews and 93.6% of its least at 10 ps.
+     - medium
+     - None. Wider trees, one keeper finger and low-threshold trees failed.
+     - Slew run rows, pending.

@@ -145,12 +145,26 @@ namespace eval ::staTest {
         return [lindex $points end]
     }
 
+    # Return the first time at which a rising piecewise linear waveform
+    # reaches a level
+    proc crossing {points level} {
+        set previous {}
+        foreach {t v} $points {
+            if {$previous ne "" && $v >= $level} {
+                lassign $previous t0 v0
+                return [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
+            }
+            set previous [list $t $v]
+        }
+        error "the waveform never reaches $level"
+    }
+
     # Return the plan of the stub with the true drivers alone and the first
     # transient alone
     proc truePlan {} {
         variable stubNetlist
         set plan [::abtrack::sta::prepare $stubNetlist]
-        dict set plan circuits [::abtrack::sta::circuits $plan {true}]
+        dict set plan circuits [::abtrack::sta::circuits $plan [list [list true true $::abtrack::sta::slew]]]
         dict set plan changes [lrange [dict get $plan changes] 0 1]
         return $plan
     }
@@ -230,6 +244,65 @@ namespace eval ::staTest {
             error "[file join $check crosscheck.log]: no delay"
         }
         return $delay
+    }
+
+    # Simulate the first change of the 1.5 ns true drivers of the slew run
+    # again on its own, in a deck written here with a 1 ps step, and return
+    # the delay from the ramp to X that ngspice's measure reads. The ramp
+    # rises through half the supply at 2.105 ns and an inv_1 on it makes A_N,
+    # with B held low and an inv_1 on B making B_N.
+    proc crossCheckSlow {folder} {
+        variable root
+        variable limits
+        set middle [expr {[dict get [::abtrack::setup::corners $limits] tt_025C_1v80 vdd] / 2.0}]
+        set edge [::abtrack::setup::edge [::abtrack::setup::waveform [file join $root signoff hd.toml]] 1.5e-9]
+        set half [dict get $edge half]
+        set points [list 0 0]
+        foreach point [dict get $edge points] {
+            lassign $point time share
+            lappend points [format %.9g [expr {2.105e-9 - $half + $time}]] [format "{vdd*%.9g}" $share]
+        }
+        set lines [list "* one slow change of the true drivers, written by tests/sta.test" \
+            ".include \"[file join $folder header.spice]\"" \
+            ".include \"[cellsNetlist abtrack_hd__dcvs_xor2_1]\"" \
+            "vsupply supply 0 {vdd}" \
+            "va a 0 pwl([join $points { }])" \
+            "vb b 0 0" \
+            "xan a 0 0 supply supply a_n abtrack_hd__inv_1" \
+            "xbn b 0 0 supply supply b_n abtrack_hd__inv_1" \
+            "xdut a a_n b b_n 0 0 supply supply x x_n abtrack_hd__dcvs_xor2_1" \
+            "cx x 0 7.1f" "cxn x_n 0 7.1f" \
+            ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=0.15 chgtol=1e-16" \
+            ".control" "tran 1p 5n 0 1p" \
+            "meas tran delay trig v(a) val=$middle rise=1 targ v(x) val=$middle rise=1" \
+            "print delay" "quit" ".endc" ".end"]
+        set check [file join $folder crosscheck]
+        file mkdir $check
+        writeFile [file join $check crosscheck.sp] [join $lines \n]\n
+        ::abtrack::margin::simulate $check crosscheck.sp crosscheck.log
+        set text [::abtrack::analyse::check_log [file join $check crosscheck.log]]
+        if {![regexp -line {^delay\s*=\s*(\S+)} $text -> delay] || ![string is double -strict $delay]} {
+            error "[file join $check crosscheck.log]: no delay"
+        }
+        return $delay
+    }
+
+    # Run the slew run of the bench on dcvs_xor2_1 at tt_025C_1v80 once
+    variable slewRun {}
+    proc simulatedSlews {} {
+        variable slewRun
+        variable liberty
+        if {$slewRun eq ""} {
+            set folder [generated xor2_slews]
+            file mkdir $folder
+            set header [writeHeader [file join $folder header.spice] tt_025C_1v80]
+            puts "sta: running the slew run on dcvs_xor2_1 at tt_025C_1v80 in $folder"
+            flush stdout
+            set result [::abtrack::sta::run [cellsNetlist abtrack_hd__dcvs_xor2_1] $header $liberty $folder slews]
+            puts "sta: [join [lrange [::abtrack::sta::figures [dict get $result cell] [dict get $result records]] 0 1] {, }]"
+            set slewRun [list $result $folder]
+        }
+        return $slewRun
     }
 
     # Run the whole bench on dcvs_xor2_1 at tt_025C_1v80 once
@@ -314,6 +387,80 @@ namespace eval ::staTest {
     test sta-1.9 {a missing netlist fails} -body {
         ::abtrack::sta::prepare [committed nokit.spice]
     } -returnCodes error -result "[committed nokit.spice]: no such netlist"
+
+    test sta-1.10 {the slew run has one circuit of the true kind for each input slew of the Liberty's grid} -body {
+        variable stubNetlist
+        set plan [::abtrack::sta::prepare $stubNetlist slews]
+        dict for {name circuit} [dict get $plan circuits] {
+            lappend result $name [dict get $circuit kind] [format %.4g [dict get $circuit slew]]
+        }
+        set result
+    } -result {true_10ps true 1e-11 true_23ps true 2.3e-11 true_53ps true 5.31e-11 true_122ps true 1.223e-10 true_282ps true 2.819e-10 true_650ps true 6.495e-10 true_1500ps true 1.5e-09}
+
+    test sta-1.11 {each ramp of the slew run crosses half the swing at its crossing and slews in its own time} -body {
+        variable stubNetlist
+        set plan [::abtrack::sta::prepare $stubNetlist slews]
+        set result {}
+        foreach ramp {true_10ps_a true_1500ps_a} {
+            set line [lsearch -inline [::abtrack::sta::spice_lines $plan] "v$ramp *"]
+            regexp {pwl\((.*)\)$} $line -> points
+            set wave {}
+            foreach {time level} $points {
+                lappend wave $time [expr [string map [list s_$ramp 0 e_$ramp 1] $level]]
+            }
+            set rising [lrange $wave 0 [expr {2 * 10 - 1}]]
+            lappend result [lmap crossing [dict get $plan crossings] {format %.6f [pwl $wave $crossing]}] \
+                [format %.4g [expr {[crossing $rising 0.8] - [crossing $rising 0.2]}]]
+        }
+        set result
+    } -result {{0.500000 0.500000} 1e-11 {0.500000 0.500000} 1.5e-09}
+
+    test sta-1.12 {the centre run crosses at 1 ns and 4 ns, and the slew run later and further apart} -body {
+        variable stubNetlist
+        lmap mode {centre slews} {
+            lmap time [dict get [::abtrack::sta::prepare $stubNetlist $mode] crossings] {format %.5g $time}
+        }
+    } -result {{1e-09 4e-09} {2.105e-09 7.625e-09}}
+
+    test sta-1.13 {a ramp whose half time and lead just pass 1 ns moves the first crossing} -body {
+        variable stubNetlist
+        set saved $::abtrack::sta::slew
+        try {
+            lmap slew {0.4672e-9 0.4676e-9} {
+                set ::abtrack::sta::slew $slew
+                format %.6g [lindex [dict get [::abtrack::sta::prepare $stubNetlist] crossings] 0]
+            }
+        } finally {
+            set ::abtrack::sta::slew $saved
+        }
+    } -result {1e-09 1.00033e-09}
+
+    test sta-1.14 {a ramp whose edge and settling time just pass 3 ns lengthens the step} -body {
+        variable stubNetlist
+        set saved $::abtrack::sta::slew
+        try {
+            lmap slew {0.5597e-9 0.5598e-9} {
+                set ::abtrack::sta::slew $slew
+                lassign [dict get [::abtrack::sta::prepare $stubNetlist] crossings] first second
+                format %.6g [expr {$second - $first}]
+            }
+        } finally {
+            set ::abtrack::sta::slew $saved
+        }
+    } -result {3e-09 3.00026e-09}
+
+    test sta-1.15 {a run that the bench does not have fails} -body {
+        variable stubNetlist
+        ::abtrack::sta::prepare $stubNetlist nokit
+    } -returnCodes error -result {no run 'nokit'; the bench has the runs centre and slews}
+
+    test sta-1.16 {the STA script gives the ramps of each circuit their own slew} -body {
+        variable stubNetlist
+        set plan [::abtrack::sta::prepare $stubNetlist slews]
+        set lines [::abtrack::sta::sta_script $plan lib.lib bench.v [::abtrack::sta::queries $plan]]
+        set transitions [lsearch -all -inline $lines {set_input_transition *}]
+        list [llength $transitions] [lindex $transitions 0] [lindex $transitions end]
+    } -result {7 {set_input_transition 0.01 [get_ports {true_10ps_a true_10ps_b}]} {set_input_transition 1.5 [get_ports {true_1500ps_a true_1500ps_b}]}}
 
     # STA log
 
@@ -421,6 +568,11 @@ namespace eval ::staTest {
         ::abtrack::sta::extremes [list [record true 2.0e-10 2.0e-10 2.0e-10]] {dcvs}
     } -returnCodes error -result {no record of the drivers dcvs}
 
+    test sta-4.9 {figures follow the circuits in the order of the records, after the extremes over all} -body {
+        ::abtrack::sta::figures abtrack_hd__dcvs_xor2_1 [list [record true_1500ps 2.1e-10 2.0e-10 2.0e-10] \
+            [record true_10ps 1.9e-10 2.0e-10 2.0e-10]]
+    } -result {{dcvs_xor2_1_late_pct = 105} {dcvs_xor2_1_early_pct = 95} {dcvs_xor2_1_late_true_1500ps_pct = 105} {dcvs_xor2_1_early_true_1500ps_pct = 105} {dcvs_xor2_1_late_true_10ps_pct = 95} {dcvs_xor2_1_early_true_10ps_pct = 95}}
+
     # Measurement of a synthetic transient
 
     test sta-5.1 {each output edge is timed from the ramp's crossing and carries its STA limits} -body {
@@ -487,10 +639,46 @@ namespace eval ::staTest {
         expr {abs([dict get $record delay] - $measured) / $measured < 0.005}
     } -result 1
 
+    test sta-6.5 {the slew run judges every output edge of every change at each of the seven slews} -body {
+        lassign [simulatedSlews] result folder
+        set counts {}
+        foreach record [dict get $result records] {
+            dict incr counts [dict get $record kind]
+        }
+        set counts
+    } -result {true_10ps 16 true_23ps 16 true_53ps 16 true_122ps 16 true_282ps 16 true_650ps 16 true_1500ps 16}
+
+    test sta-6.6 {the transistor delay of a 1.5 ns ramp agrees with a second simulation read by ngspice's measure} -body {
+        lassign [simulatedSlews] result folder
+        set record [pick [dict get $result records] s0-rise true_1500ps X]
+        set measured [crossCheckSlow $folder]
+        expr {abs([dict get $record delay] - $measured) / $measured < 0.005}
+    } -result 1
+
     test sta-6.4 {the run writes the Verilog, the STA script and its log, the deck and a table per sweep} -body {
         lassign [simulated] result folder
         lmap name {bench.v timing.tcl timing.log sta.sp sta.log s0.txt s3.txt} {file isfile [file join $folder $name]}
     } -result {1 1 1 1 1 1 1}
+
+    # Arguments
+
+    test sta-7.1 {the bench takes one run name at most} -body {
+        ::abtrack::sta::main {centre slews}
+    } -returnCodes error -result {usage: tclsh benches/sta.tcl ?centre|slews?}
+
+    test sta-7.2 {a run name that the bench does not have fails before any simulation} -setup {
+        variable stubNetlist
+        set saved [array get ::env SIGNOFF_*]
+        array set ::env [list SIGNOFF_NETLIST $stubNetlist SIGNOFF_HEADER [generated none.spice] \
+            SIGNOFF_DIR [generated main] SIGNOFF_CORNER tt_025C_1v80]
+    } -body {
+        ::abtrack::sta::main {nokit}
+    } -cleanup {
+        foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_CORNER} {
+            unset -nocomplain ::env($name)
+        }
+        array set ::env $saved
+    } -returnCodes error -result {no run 'nokit'; the bench has the runs centre and slews}
 
     file delete -force $scratch
     cleanupTests

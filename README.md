@@ -2,7 +2,7 @@
 
 abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-Today the source side works, and the retargeter writes its first target layouts. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle, keeper margin and compare delay rows of the specification. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. The retargeter reads and checks every source cell, maps and places its devices, and writes the target schematic, its CDL and a retarget report for each cell. It draws and routes the layouts of the four abtrack_hv central cells on a construction grid taken from a rule table that it measures through Magic's DRC, compacts them, and writes their LEF. All four pass signoff's drc, abutment, lvs, pex, lef and original checks. The Liberty, benches and routed block of abtrack_hv and the rest of both libraries are planned, and signoff/pending has a row for each of them.
+Today the source side works, and the retargeter writes its first target layouts. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle, keeper margin and compare delay rows of the specification. Static timing on their Liberty holds within 5% of transistors at the centre slew of its grid, and misses by up to 11% at other slews when inv_1 makes a pair's complement, which signoff/pending lists. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. The retargeter reads and checks every source cell, maps and places its devices, and writes the target schematic, its CDL and a retarget report for each cell. It draws and routes the layouts of the four abtrack_hv central cells on a construction grid taken from a rule table that it measures through Magic's DRC, compacts them, and writes their LEF. All four pass signoff's drc, abutment, lvs, pex, lef and original checks. The Liberty, benches and routed block of abtrack_hv and the rest of both libraries are planned, and signoff/pending has a row for each of them.
 
 The project is to ship two cell libraries and the tool between them.
 
@@ -275,9 +275,11 @@ An output of a DCVS cell moves only once both rails of an input pair have moved.
 
 - Each function is written in both rails of every input pair, and a rail counts as high only while its partner is low. dcvs_xor2_1 has X = (A & !A_N & B_N & !B) | (A_N & !A & B & !B_N), which equals A ^ B on legal inputs. Static timing keeps an arc under case analysis only where the function depends on the arc's pin, and in this form it depends on both rails of a pair.
 - Each change of a pair has an arc from each rail, with the same `when`. The arc from the rail that moves with the output is positive unate, and the opposite arc, from the rail that moves against it, is negative unate. X has four arcs from the pair A: from A when B_N and when B, and from A_N when B and when B_N.
-- STA takes the later of the two arrivals for a late path and the earlier for an early one. Because the output waits for both rails, that bounds its edge from both sides.
+- STA takes the later of the two arrivals for a late path and the earlier for an early one. Because the output waits for both rails, that bounds its edge from both sides when the two rails move alike.
 - Each `when` names one side state, so that each table is the delay of that state and not the slowest of several. The three side states of B1 in dcvs_ao21_1 each have their own arcs.
 - Every rail is a timed input. A block connects the X_N of one cell to the A_N of the next, so static timing needs arcs from A_N.
+
+STA can be optimistic when a slow input's complement comes from inv_1. Both arcs of a change are timed with the two rails crossing half the supply together. An inv_1 on a slowly rising true rail switches near its middle and gives a late, fast falling complement, and the cell's output then comes later than either arc foresees, by up to 11% with a 1.5 ns rail. With a true rail of 10 ps the complement lags it, and the output can come up to 6% later or earlier than STA gives. The section Static timing against transistors gives the figures, and signoff/pending lists them.
 
 signoff's checks read these arcs as follows.
 
@@ -391,7 +393,7 @@ The least swing of 100.0% rounds 99.9999%. The margin is limited at fs and 1.6 V
 
 ### Static timing against transistors
 
-benches/sta.tcl is a command bench that signoff runs for each DCVS cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the corners with a Liberty. It drives the cell's input pairs as a block does, from four kinds of driver side by side in one deck, and times the same circuits with OpenSTA on the shipped Liberty of the corner.
+benches/sta.tcl is a command bench that signoff runs for each DCVS cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the corners with a Liberty. It drives the cell's input pairs as a block does, and times the same circuits with OpenSTA on the shipped Liberty of the corner. It has two runs. The centre run, `tclsh benches/sta.tcl`, drives the pairs from four kinds of driver side by side in one deck.
 
 | driver | true rail | complement rail |
 |---|---|---|
@@ -400,16 +402,16 @@ benches/sta.tcl is a command bench that signoff runs for each DCVS cell at tt_02
 | inverted | an inv_1 on the ramp | an inv_1 on the true rail |
 | dcvs | output X of a copy of the cell wired as a buffer | output X_N of the same copy, whose input pair is two ramps that cross at half the supply |
 
-Every ramp has the input waveform of signoff/hd.toml and a 20% to 80% slew of 0.1223 ns. Each output of the cell under test carries 7.1 fF, the centre of the Liberty's grid. Each change has the characteriser's history: for each input pair and each side state in which an output switches, one transient starts at the operating point with the pair low, raises the pair and lowers it 3 ns later. OpenSTA reads the same circuits as a Verilog netlist, with each ramp an input port of the same transition, the same loads and no wire parasitics on either side, and holds the side pairs by case analysis. For every output edge the bench divides the transistor delay, from the ramp's 50% crossing, by STA's greatest and by its least arrival from the ramps that move.
+Its ramps have a 20% to 80% slew of 0.1223 ns. The slew run, `tclsh benches/sta.tcl slews`, drives the pairs with the true kind alone, at each of the seven input slews of the Liberty's grid from 10 ps to 1.5 ns, with one copy of the cell for each slew in one deck. Every ramp has the input waveform of signoff/hd.toml. Each output of the cell under test carries 7.1 fF, the centre of the Liberty's grid. Each change has the characteriser's history: for each input pair and each side state in which an output switches, one transient starts at the operating point with the pair low, raises the pair and lowers it one step later. The step is 3 ns, or the slowest ramp's edge plus 1.5 ns where that is longer. OpenSTA reads the same circuits as a Verilog netlist, with each ramp an input port of the same transition, the same loads and no wire parasitics on either side, and holds the side pairs by case analysis. For every output edge the bench divides the transistor delay, from the ramp's 50% crossing, by STA's greatest and by its least arrival from the ramps that move.
 
 | figure | meaning | bound |
 |---|---|---|
 | CELL_late_pct | the greatest transistor delay, as a percentage of STA's greatest delay of the same edge | at most 105 |
 | CELL_early_pct | the least transistor delay, as a percentage of STA's least delay of the same edge | at least 95 |
 
-The project's rows sta_late_CELL and sta_early_CELL in signoff/hd.toml bind them. A late figure over 105 is a path that static timing passes and the transistors fail at setup, and an early figure under 95 one that they fail at hold. Every STA delay of the bench must be 40 ps or more, where 5% is wider than the specification's 2 ps, and the bench stops on a shorter one. The bench also prints both figures for each kind of driver.
+The project's rows sta_late_CELL and sta_early_CELL in signoff/hd.toml bind them in the centre run, and sta_slews_late_CELL and sta_slews_early_CELL in the slew run. A late figure over 105 is a path that static timing passes and the transistors fail at setup, and an early figure under 95 one that they fail at hold. Every STA delay of the bench must be 40 ps or more, where 5% is wider than the specification's 2 ps, and the bench stops on a shorter one. The bench also prints both figures for each circuit, named by its kind and, in the slew run, by its slew, such as CELL_late_true_1500ps_pct.
 
-The Liberty passes all four rows. It times every change of a pair from both of its rails, with one side state per arc and the input waveform of inv_1's edge, and the output pfets are 0.80 um, as the sections Complement rails, Input waveform and Chosen sizes explain. These figures come from `make check` on a clean clone of commit 906e35d. Each cell is worst at ss_100C_1v60 on both figures.
+The Liberty passes the four rows of the centre run. It times every change of a pair from both of its rails, with one side state per arc and the input waveform of inv_1's edge, and the output pfets are 0.80 um, as the sections Complement rails, Input waveform and Chosen sizes explain. These figures come from `make check` on a clean clone of commit 906e35d. Each cell is worst at ss_100C_1v60 on both figures.
 
 | cell | corner | late | early | latest kind | earliest kind |
 |---|---|---|---|---|---|
@@ -422,7 +424,7 @@ The Liberty passes all four rows. It times every change of a pair from both of i
 
 On the Liberty of commit fa0d16e the same bench gave dcvs_xor2_1 up to 152.9% late and 81.3% early, and dcvs_ao21_1 up to 139.1% late and 74.4% early, in `signoff sim` of commit 1f09bca.
 
-tests/sta.test runs the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X to the Liberty's table entry, and the transistor delay of one edge to a second simulation of that change alone, read by ngspice's measure, within 0.5%. It also tests the plan of each driver, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
+tests/sta.test runs both runs of the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X to the Liberty's table entry, and the transistor delay of one edge of each run to a second simulation of that change alone, read by ngspice's measure, within 0.5%. The edge of the slew run is A rising in 1.5 ns. It also tests the plan of each driver, the ramp of each slew, the crossings and step with ramps just under and just past the lengths that move them, a run name that the bench does not have, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
 
 ### Cross-checks
 
@@ -550,7 +552,7 @@ signoff's original check leaves out cells with no device, such as abtrack_hd__ta
 
 signoff/hv.toml configures abtrack_hv with the locked limits in signoff/hv.limits.toml. It lists the four central cells that the retargeter writes, with tap_1 as the tap, and holds every committed target view to the one just built. `signoff run signoff/hv.toml` passes drc, abutment, lvs, pex, lef, original, rebuilt and faults for them, and scripts/check_original.py judges abtrack_hv__tap_1 against the kit's sky130_fd_sc_hd, the only cell library installed. Its logic, liberty, arcs, spec and routed checks wait for the abtrack_hv characterisation, benches and routed block, which signoff/pending lists. signoff/hv.toml also plants the mapper fault of the plan, tests/faults/mapper_drops_folded_device.patch, which drops one finger of each folded device from the count that the placer lays out. Its build retargets dcvs_xor2_1 again, and lvs of that cell catches it, with each tree nfet at 0.89 um in the layout against 1.78 um in the schematic.
 
-Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its rebuilt check also holds the layouts of the two scripted cells to their scripts. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle, keeper margin, compare delay and static timing rows of dcvs_xor2_1 and dcvs_ao21_1. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells.
+Today `signoff run signoff/hd.toml` passes drc, abutment, lvs, pex, lef, logic, liberty, arcs and rebuilt for the four central cells, and routed for the block, and it catches both planted faults. Its rebuilt check also holds the layouts of the two scripted cells to their scripts. Its original check judges the three cells with devices (inv_1, dcvs_xor2_1 and dcvs_ao21_1), and scripts/check_original.py judges tap_1. It also passes the flip, resolve, settle, keeper margin and compare delay rows of dcvs_xor2_1 and dcvs_ao21_1, and the static timing rows of their centre run. The run ends SIGNOFF OPEN, because the spec rows of dcvs_and2_1, dcvs_mux2_1 and dcvs_dr2se_1 wait for those cells, and the static timing rows of the slew run miss their bounds.
 
 ## Run times
 
