@@ -391,6 +391,7 @@ namespace eval ::staTest {
     test sta-1.10 {the slew run has one circuit of the true kind for each input slew of the Liberty's grid} -body {
         variable stubNetlist
         set plan [::abtrack::sta::prepare $stubNetlist slews]
+        set result {}
         dict for {name circuit} [dict get $plan circuits] {
             lappend result $name [dict get $circuit kind] [format %.4g [dict get $circuit slew]]
         }
@@ -654,6 +655,15 @@ namespace eval ::staTest {
         set measured [crossCheckSlow $folder]
         expr {abs([dict get $record delay] - $measured) / $measured < 0.005}
     } -result 1
+
+    test sta-6.7 {STA's greatest delay of the 1.5 ns ramp from A to X is the Liberty's entry at that slew} -body {
+        variable liberty
+        lassign [simulatedSlews] result folder
+        set record [pick [dict get $result records] s0-rise true_1500ps X]
+        set table [::abtrack::history::liberty_table $liberty abtrack_hd__dcvs_xor2_1 X A B_N rise]
+        set entry [lindex [dict get $table rows] 6 3]
+        format %.2f [expr {abs([dict get $record max] * 1e9 - $entry) * 1e3}]
+    } -result 0.00
 
     test sta-6.4 {the run writes the Verilog, the STA script and its log, the deck and a table per sweep} -body {
         lassign [simulated] result folder

@@ -2,7 +2,7 @@
 
 abtrack is a standard-cell library project for the SkyWater SKY130 process (sky130A). Its tool, the retargeter, is a set of Tcl files that runs inside Magic 8.3. The retargeter is to move differential cascode voltage switch (DCVS) cells drawn for the 2.72 um rows of sky130_fd_sc_hd into 4.07 um thick-oxide rows with g5v0d10v5 devices, and to write every view that a block flow needs.
 
-Today the source side works, and the retargeter writes its first target layouts. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle, keeper margin and compare delay rows of the specification. Static timing on their Liberty holds within 5% of transistors at the centre slew of its grid, and misses by up to 11% at other slews when inv_1 makes a pair's complement, which signoff/pending lists. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. The retargeter reads and checks every source cell, maps and places its devices, and writes the target schematic, its CDL and a retarget report for each cell. It draws and routes the layouts of the four abtrack_hv central cells on a construction grid taken from a rule table that it measures through Magic's DRC, compacts them, and writes their LEF. All four pass signoff's drc, abutment, lvs, pex, lef and original checks. The Liberty, benches and routed block of abtrack_hv and the rest of both libraries are planned, and signoff/pending has a row for each of them.
+Today the source side works, and the retargeter writes its first target layouts. The source library abtrack_hd holds four drawn cells with their schematics and their LEF, CDL, Liberty and Verilog views. They pass signoff's drawn checks, its logic, liberty and arcs checks, and the flip, resolve, settle, keeper margin and compare delay rows of the specification. Static timing on their Liberty holds within 5% of transistors at the centre slew of its grid, and misses that bound at other slews when inv_1 makes a pair's complement, which signoff/pending lists. A routed block, a four-bit dual-rail carry chain, uses every abtrack_hd cell and passes signoff's routed check. The retargeter reads and checks every source cell, maps and places its devices, and writes the target schematic, its CDL and a retarget report for each cell. It draws and routes the layouts of the four abtrack_hv central cells on a construction grid taken from a rule table that it measures through Magic's DRC, compacts them, and writes their LEF. All four pass signoff's drc, abutment, lvs, pex, lef and original checks. The Liberty, benches and routed block of abtrack_hv and the rest of both libraries are planned, and signoff/pending has a row for each of them.
 
 The project is to ship two cell libraries and the tool between them.
 
@@ -279,7 +279,7 @@ An output of a DCVS cell moves only once both rails of an input pair have moved.
 - Each `when` names one side state, so that each table is the delay of that state and not the slowest of several. The three side states of B1 in dcvs_ao21_1 each have their own arcs.
 - Every rail is a timed input. A block connects the X_N of one cell to the A_N of the next, so static timing needs arcs from A_N.
 
-STA can be optimistic when a slow input's complement comes from inv_1. Both arcs of a change are timed with the two rails crossing half the supply together. An inv_1 on a slowly rising true rail switches near its middle and gives a late, fast falling complement, and the cell's output then comes later than either arc foresees, by up to 11% with a 1.5 ns rail. With a true rail of 10 ps the complement lags it, and the output can come up to 6% later or earlier than STA gives. The section Static timing against transistors gives the figures, and signoff/pending lists them.
+STA can be optimistic when a slow input's complement comes from inv_1. Both arcs of a change are timed with the two rails crossing half the supply together. An inv_1 on a slowly rising true rail switches near its middle and gives a late, fast falling complement, and the cell's output then comes later than either arc foresees. With a true rail of 10 ps the complement lags it, and the output can come later or earlier than STA gives. The section Static timing against transistors gives the figures, and signoff/pending lists them.
 
 signoff's checks read these arcs as follows.
 
@@ -424,7 +424,7 @@ The Liberty passes the four rows of the centre run. It times every change of a p
 
 On the Liberty of commit fa0d16e the same bench gave dcvs_xor2_1 up to 152.9% late and 81.3% early, and dcvs_ao21_1 up to 139.1% late and 74.4% early, in `signoff sim` of commit 1f09bca.
 
-tests/sta.test runs both runs of the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X to the Liberty's table entry, and the transistor delay of one edge of each run to a second simulation of that change alone, read by ngspice's measure, within 0.5%. The edge of the slew run is A rising in 1.5 ns. It also tests the plan of each driver, the ramp of each slew, the crossings and step with ramps just under and just past the lengths that move them, a run name that the bench does not have, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
+tests/sta.test runs both runs of the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X in the centre run, and its greatest delay of the same edge at 1.5 ns in the slew run, to the Liberty's table entries, and the transistor delay of one edge of each run to a second simulation of that change alone, read by ngspice's measure, within 0.5%. The edge of the slew run is A rising in 1.5 ns. It also tests the plan of each driver, the ramp of each slew, the crossings and step with ramps just under and just past the lengths that move them, a run name that the bench does not have, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
 
 ### Cross-checks
 
