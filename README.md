@@ -424,6 +424,17 @@ The Liberty passes the four rows of the centre run. It times every change of a p
 
 On the Liberty of commit fa0d16e the same bench gave dcvs_xor2_1 up to 152.9% late and 81.3% early, and dcvs_ao21_1 up to 139.1% late and 74.4% early, in `signoff sim` of commit 1f09bca.
 
+The slew run misses its bounds at every corner, and signoff/pending lists its four rows. signoff/attempts/ holds the records of three changes to the cells that were tried against these rows and failed, and each row names them. The late figures peak at the slowest slews, where inv_1 gives a late and fast complement, and the early figures mostly at 10 ps, where the complement lags the true rail. These figures come from `make check` on a clean clone of commit 267e1ac.
+
+| cell | corner | late | slew of the latest | early | slew of the earliest |
+|---|---|---|---|---|---|
+| dcvs_xor2_1 | tt_025C_1v80 | 106.0% | 1.5 ns | 94.5% | 10 ps |
+| dcvs_xor2_1 | ss_100C_1v60 | 106.5% | 0.6495 ns | 93.6% | 10 ps |
+| dcvs_xor2_1 | ff_n40C_1v95 | 108.6% | 1.5 ns | 95.2% | 10 ps |
+| dcvs_ao21_1 | tt_025C_1v80 | 108.7% | 1.5 ns | 96.5% | 10 ps |
+| dcvs_ao21_1 | ss_100C_1v60 | 104.8% | 1.5 ns | 94.7% | 1.5 ns |
+| dcvs_ao21_1 | ff_n40C_1v95 | 110.8% | 1.5 ns | 96.9% | 10 ps |
+
 tests/sta.test runs both runs of the bench on dcvs_xor2_1 at tt_025C_1v80. It holds STA's least delay of the true drivers' edge from A to X in the centre run, and its greatest delay of the same edge at 1.5 ns in the slew run, to the Liberty's table entries, and the transistor delay of one edge of each run to a second simulation of that change alone, read by ngspice's measure, within 0.5%. The edge of the slew run is A rising in 1.5 ns. It also tests the plan of each driver, the ramp of each slew, the crossings and step with ramps just under and just past the lengths that move them, a run name that the bench does not have, the STA log reader with missing, repeated, garbled and failed arrivals, the greatest and least picks in both orders, a delay just under 40 ps, ratios just past 105 and 95, and the measurement of synthetic transients.
 
 ### Cross-checks
